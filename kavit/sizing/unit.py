@@ -1,0 +1,274 @@
+"""Unit current source and cascode of the 6-bit sub-DAC."""
+
+import math
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.stats import norm
+
+from kavit import spice
+from kavit.sizing import devices
+
+FULL_SCALE = 1e-3           # A, one sub-DAC
+UNARY_BITS = 3
+BINARY_BITS = 3
+LOAD = 200.0                # ohm a side
+SAMPLES = 120               # 40 fixed-seed samples at each of three corners
+CONFIDENCE = 0.99           # chance that the worst of them passes
+DNL_RANDOM_SHARE = 0.8      # the rest is left to gradients and output impedance
+INL_IMPEDANCE_LSB = 0.1     # INL given to finite output impedance
+PSRR_MARGIN_DB = 6.0
+HEADROOM_MIN = 0.100        # V above the two Vdsat at the cascode drain
+NODE_MARGIN = 0.050         # V, unit drain above its Vdsat under the low-voltage bias
+GRID = 0.005                # um
+
+UNIT_OVERDRIVES = (0.40, 0.35, 0.30, 0.25, 0.20)
+UNIT_LENGTHS = (0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 6.0, 8.0)
+CASCODE_OVERDRIVE = 0.15
+CASCODE_LENGTHS = (0.15, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5)
+MIN_WIDTH = 0.42            # um, nfet_01v8 with a model bin
+WIDTH_PASSES = 4
+
+# AMUX and steering switch, inputs to the headroom budget
+AMUX_WIDTH = 40.0
+AMUX_LENGTH = 0.15
+SWITCH_WIDTH_PER_UNIT = 1.0
+SWITCH_LENGTH = 0.15
+HEADROOM_WEIGHT = 8
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+def units():
+    return 2 ** (UNARY_BITS + BINARY_BITS) - 1
+
+
+def unit_current(full_scale=FULL_SCALE):
+    if not full_scale > 0:
+        raise ValueError(f"full-scale current must be positive, got {full_scale}")
+    return full_scale / units()
+
+
+def spec_limits(path):
+    """DNL and INL maxima and the PSRR minimum from the specification."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"specification not found: {path}")
+    try:
+        spec = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as exc:
+        raise SizingError(f"specification {path} is not valid TOML: {exc}") from exc
+    rows = {row.get("name"): row for row in spec.get("spec", [])}
+    limits = {}
+    for name, bound in (("dnl", "max"), ("inl", "max"), ("psrr", "min")):
+        value = rows.get(name, {}).get(bound)
+        if not isinstance(value, (int, float)) or value <= 0:
+            raise SizingError(f"specification {path} has no positive {bound} for row {name!r}")
+        limits[name] = float(value)
+    return limits
+
+
+def worst_transition(unary_bits=UNARY_BITS, binary_bits=BINARY_BITS):
+    """Code step where every binary cell turns off and a unary cell turns on."""
+    if unary_bits < 1 or binary_bits < 1:
+        raise ValueError("both segments need at least one bit")
+    binary_units = 2 ** binary_bits - 1
+    unary_weight = 2 ** binary_bits
+    return binary_units, binary_units + 1, binary_units + unary_weight
+
+
+def transitions(unary_bits=UNARY_BITS):
+    """Unary steps a sub-DAC has, times two sub-DACs."""
+    return 2 * (2 ** unary_bits - 1)
+
+
+def yield_z(samples=SAMPLES, draws=None, confidence=CONFIDENCE):
+    """Two-sided z that keeps every draw of every sample inside the limit."""
+    draws = transitions() if draws is None else draws
+    if samples < 1 or draws < 1:
+        raise ValueError("samples and draws must be positive")
+    if not 0 < confidence < 1:
+        raise ValueError(f"confidence must lie between 0 and 1, got {confidence}")
+    fail_each = -math.expm1(math.log(confidence) / (samples * draws))
+    return float(norm.isf(fail_each / 2))
+
+
+def unit_sigma_target(dnl_limit, z, transition_units, share=DNL_RANDOM_SHARE):
+    if dnl_limit <= 0 or z <= 0 or transition_units < 1:
+        raise ValueError("DNL limit, z and transition size must be positive")
+    return share * dnl_limit / (z * math.sqrt(transition_units))
+
+
+def inl_sigma_factor(count=None):
+    """Largest sigma of the endpoint-fit INL, in unit sigmas."""
+    count = units() if count is None else count
+    k = np.arange(count + 1)
+    return float(np.sqrt(np.max(k * (count - k) / count)))
+
+
+def impedance_targets(limits, load=LOAD, count=None):
+    """Unit output resistance for the INL share, and impedance at 10 MHz for PSRR."""
+    count = units() if count is None else count
+    ro_inl = count ** 2 * load / (4 * INL_IMPEDANCE_LSB)
+    z_psrr = count * load * 10 ** ((limits["psrr"] + PSRR_MARGIN_DB) / 20)
+    return ro_inl, z_psrr
+
+
+def headroom_ok(headroom):
+    return headroom >= HEADROOM_MIN
+
+
+def sigma_ok(sigma, target):
+    return sigma <= target
+
+
+def impedance_ok(ro, z_10meg, ro_target, z_target):
+    return ro >= ro_target and z_10meg >= z_target
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def size_widths(candidates, current, corner, folder, drain_volts=0.5):
+    """Widths that give each (overdrive, L) its overdrive at `current`."""
+    widths = [max(MIN_WIDTH, length) for _, length in candidates]
+    for index in range(WIDTH_PASSES):
+        points = devices.bias_points(list(zip(widths, [l for _, l in candidates])), current,
+                                     drain_volts, corner, Path(folder) / f"width_{index}")
+        widths = [max(MIN_WIDTH, width * (point.overdrive / target) ** 2)
+                  for width, point, (target, _) in zip(widths, points, candidates)]
+    return [snap(width) for width in widths]
+
+
+def amux_drain_volts(corner="ss", folder="build/sizing/amux", amux_width=AMUX_WIDTH,
+                     amux_length=AMUX_LENGTH, switch_width=SWITCH_WIDTH_PER_UNIT,
+                     switch_length=SWITCH_LENGTH, weight=HEADROOM_WEIGHT, full_scale=FULL_SCALE):
+    """Cascode drain of a weight-w cell with the whole full scale through one AMUX switch."""
+    if amux_width <= 0 or switch_width <= 0:
+        raise ValueError("AMUX and switch widths must be positive")
+    current = unit_current(full_scale)
+    lines, _ = devices.header("cascode drain under the AMUX", corner)
+    lines += ["Vavdd avdd 0 {vdd}",
+              "Vdvdd dvdd 0 {vdd}",
+              f"Rload avdd out {LOAD}",
+              f"Xamux out dvdd sub 0 {spice.NFET} {devices.geometry(amux_width, amux_length)}",
+              f"Isub sub 0 {full_scale - weight * current}",
+              f"Xswitch sub dvdd cd 0 {spice.NFET} {devices.geometry(switch_width * weight, switch_length)}",
+              f"Icell cd 0 {weight * current}",
+              ".control", "set num_threads=1", "op",
+              "let vcd = v(cd)", "let vsub = v(sub)", "let vout = v(out)",
+              "print vcd", "print vsub", "print vout", ".endc", ".end"]
+    figures = spice.run("\n".join(lines) + "\n", folder, expect=("vcd", "vsub", "vout"))
+    return figures["vcd"]
+
+
+@dataclass
+class UnitSizes:
+    unit_w: float
+    unit_l: float
+    unit_overdrive: float
+    cascode_w: float
+    cascode_l: float
+    figures: dict = field(default_factory=dict)
+
+
+def sigma_unit(point, pelgrom, width, length):
+    return point.gm_over_id * pelgrom.sigma_vth(width, length)
+
+
+def choose_unit(pelgrom, sigma_target, current, work, corners=("tt", "ss", "ff")):
+    """Per overdrive, the smallest unit that meets the sigma target at every corner."""
+    candidates = [(overdrive, length) for overdrive in UNIT_OVERDRIVES for length in UNIT_LENGTHS]
+    widths = size_widths(candidates, current, "tt", Path(work) / "unit_tt")
+    sized = [(width, length) for width, (_, length) in zip(widths, candidates)]
+    points = {name: devices.bias_points(sized, current, 0.5, name, Path(work) / f"unit_{name}")
+              for name in corners}
+
+    choices = {}
+    for index, (overdrive, length) in enumerate(candidates):
+        width = sized[index][0]
+        sigmas = {name: sigma_unit(points[name][index], pelgrom, width, length) for name in corners}
+        sigma = max(sigmas.values())
+        if not sigma_ok(sigma, sigma_target) or overdrive in choices:
+            continue
+        choices[overdrive] = {"w": width, "l": length, "sigma": sigma, "sigmas": sigmas,
+                              "vdsat_ss": points.get("ss", points[corners[0]])[index].vdsat,
+                              "points": {name: points[name][index] for name in corners}}
+    if not choices:
+        raise SizingError(f"no unit in the search meets sigma {sigma_target:.4f}")
+    return choices
+
+
+def size(limits_path, work, pelgrom, amux_width=AMUX_WIDTH, full_scale=FULL_SCALE, log=print):
+    limits = spec_limits(limits_path)
+    current = unit_current(full_scale)
+    low, high, transition_units = worst_transition()
+    z = yield_z()
+    sigma_target = unit_sigma_target(limits["dnl"], z, transition_units)
+    ro_inl, z_psrr = impedance_targets(limits)
+    log(f"unit {current * 1e6:.3f} uA, worst step {low} to {high} ({transition_units} units), "
+        f"z {z:.3f}, sigma target {sigma_target * 100:.3f} %")
+
+    # HEADROOM BUDGET AT SS
+    drain_ss = amux_drain_volts("ss", Path(work) / "amux_ss", amux_width=amux_width, full_scale=full_scale)
+    log(f"cascode drain at ss {drain_ss:.3f} V with AMUX W {amux_width} um")
+
+    # UNIT
+    choices = choose_unit(pelgrom, sigma_target, current, Path(work))
+
+    # CASCODE
+    cascode_candidates = [(CASCODE_OVERDRIVE, length) for length in CASCODE_LENGTHS]
+    cascode_widths = size_widths(cascode_candidates, current, "tt", Path(work) / "cascode_tt")
+
+    for overdrive in UNIT_OVERDRIVES:
+        if overdrive not in choices:
+            continue
+        unit = choices[overdrive]
+        node = unit["vdsat_ss"] + NODE_MARGIN
+        for width, length in zip(cascode_widths, CASCODE_LENGTHS):
+            folder = Path(work) / f"stack_{overdrive:.2f}_{length:.2f}"
+            unit_point, cascode_point, stack = devices.stack(
+                (unit["w"], unit["l"]), (width, length), current, node, drain_ss, "ss", folder)
+            headroom = drain_ss - unit_point.vdsat - cascode_point.vdsat
+            log(f"  overdrive {overdrive:.2f}: unit {unit['w']}/{unit['l']}, cascode {width}/{length}, "
+                f"headroom {headroom * 1e3:.0f} mV, Ro {stack['ro_dc'] / 1e6:.2f} M, "
+                f"Z10M {stack['z_10meg'] / 1e6:.2f} M")
+            if not headroom_ok(headroom):
+                break
+            if impedance_ok(stack["ro_dc"], stack["z_10meg"], ro_inl, z_psrr):
+                figures = {
+                    "unit_current_ua": current * 1e6, "z": z, "transition_units": transition_units,
+                    "sigma_unit_target": sigma_target, "sigma_unit": unit["sigma"],
+                    "sigma_dnl_lsb": unit["sigma"] * math.sqrt(transition_units),
+                    "sigma_inl_lsb": unit["sigma"] * inl_sigma_factor(),
+                    "ro_target_ohm": ro_inl, "z10m_target_ohm": z_psrr,
+                    "ss_cascode_drain_v": drain_ss, "ss_node_v": node,
+                    "ss_unit_vdsat_v": unit_point.vdsat, "ss_cascode_vdsat_v": cascode_point.vdsat,
+                    "ss_headroom_v": headroom, "ss_ro_ohm": stack["ro_dc"], "ss_z10m_ohm": stack["z_10meg"],
+                    "ss_vbn_v": stack["vbn"], "ss_vbc_v": stack["vbc"],
+                }
+                for name, point in unit["points"].items():
+                    figures[f"{name}_unit_overdrive_v"] = point.overdrive
+                    figures[f"{name}_unit_gm_over_id"] = point.gm_over_id
+                    figures[f"{name}_sigma_unit"] = unit["sigmas"][name]
+                for name in ("tt", "ff"):
+                    drain = amux_drain_volts(name, Path(work) / f"amux_{name}", amux_width=amux_width,
+                                             full_scale=full_scale)
+                    point = unit["points"][name]
+                    unit_point, cascode_point, other = devices.stack(
+                        (unit["w"], unit["l"]), (width, length), current, point.vdsat + NODE_MARGIN,
+                        drain, name, Path(work) / f"stack_{name}")
+                    figures[f"{name}_cascode_drain_v"] = drain
+                    figures[f"{name}_headroom_v"] = drain - unit_point.vdsat - cascode_point.vdsat
+                    figures[f"{name}_node_v"] = point.vdsat + NODE_MARGIN
+                    figures[f"{name}_vbn_v"] = other["vbn"]
+                    figures[f"{name}_vbc_v"] = other["vbc"]
+                    figures[f"{name}_ro_ohm"] = other["ro_dc"]
+                    figures[f"{name}_z10m_ohm"] = other["z_10meg"]
+                return UnitSizes(unit["w"], unit["l"], overdrive, width, length, figures)
+    raise SizingError("no unit and cascode meet sigma, headroom and impedance together at ss")

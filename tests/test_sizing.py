@@ -1,0 +1,179 @@
+import math
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kavit import spice
+from kavit.sizing import devices, pelgrom, unit
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "kavit_dac.limits.toml"
+SIZES = tomllib.loads((ROOT / "kavit" / "sizes.toml").read_text())
+
+
+# SPECIFICATION INPUT
+def test_limits_are_read_from_the_specification():
+    limits = unit.spec_limits(LIMITS)
+    assert limits == {"dnl": 0.25, "inl": 0.5, "psrr": 40.0}
+
+
+def test_missing_specification_fails(tmp_path):
+    with pytest.raises(unit.SizingError, match="not found"):
+        unit.spec_limits(tmp_path / "absent.toml")
+
+
+def test_garbled_specification_fails(tmp_path):
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[spec]\nname = dnl\n")
+    with pytest.raises(unit.SizingError, match="not valid TOML"):
+        unit.spec_limits(garbled)
+
+
+def test_specification_without_dnl_fails(tmp_path):
+    partial = tmp_path / "partial.toml"
+    partial.write_text('[[spec]]\nname = "inl"\nmax = 0.5\n[[spec]]\nname = "psrr"\nmin = 40\n')
+    with pytest.raises(unit.SizingError, match="'dnl'"):
+        unit.spec_limits(partial)
+
+
+@pytest.mark.parametrize("current", [0.0, -1e-3])
+def test_zero_or_negative_current_fails(current):
+    with pytest.raises(ValueError, match="must be positive"):
+        unit.unit_current(current)
+
+
+def test_wrong_kit_fails():
+    with pytest.raises(ValueError, match="unknown kit 'nokit'"):
+        spice.library_line("tt", kit="nokit")
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(ValueError, match="unknown corner"):
+        spice.corner("sf_hot")
+
+
+# STATISTICS
+def test_worst_transition_is_seven_to_eight():
+    assert unit.worst_transition(3, 3) == (7, 8, 15)
+
+
+def test_z_matches_the_closed_form():
+    # one draw at 95.45 % is the familiar two sigma
+    assert unit.yield_z(samples=1, draws=1, confidence=math.erf(2 / math.sqrt(2))) == pytest.approx(2.0, abs=1e-6)
+    z = unit.yield_z(samples=120, draws=14, confidence=0.99)
+    assert math.erfc(z / math.sqrt(2)) == pytest.approx(1 - 0.99 ** (1 / (120 * 14)), rel=1e-6)
+
+
+@pytest.mark.parametrize("confidence", [0.0, 1.0])
+def test_z_rejects_an_impossible_confidence(confidence):
+    with pytest.raises(ValueError, match="confidence"):
+        unit.yield_z(confidence=confidence)
+
+
+def test_inl_sigma_factor_for_63_units():
+    assert unit.inl_sigma_factor(63) == pytest.approx(math.sqrt(31 * 32 / 63))
+
+
+def test_impedance_targets_by_hand():
+    ro, z = unit.impedance_targets({"psrr": 40.0}, load=200.0, count=63)
+    assert ro == pytest.approx(63 ** 2 * 200 / 0.4)
+    assert z == pytest.approx(63 * 200 * 10 ** (46 / 20))
+
+
+# LIMITS OF THE SIZING CODE
+def test_headroom_just_past_the_limit_fails():
+    assert unit.headroom_ok(unit.HEADROOM_MIN + 1e-4)
+    assert not unit.headroom_ok(unit.HEADROOM_MIN - 1e-4)
+
+
+def test_sigma_just_past_the_target_fails():
+    assert unit.sigma_ok(0.0114, 0.0115)
+    assert not unit.sigma_ok(0.0116, 0.0115)
+
+
+def test_impedance_just_short_of_either_target_fails():
+    assert unit.impedance_ok(2.01e6, 2.52e6, 2.0e6, 2.5e6)
+    assert not unit.impedance_ok(1.99e6, 2.52e6, 2.0e6, 2.5e6)
+    assert not unit.impedance_ok(2.01e6, 2.49e6, 2.0e6, 2.5e6)
+
+
+def test_sigma_target_rejects_a_zero_limit():
+    with pytest.raises(ValueError):
+        unit.unit_sigma_target(0.0, 4.5, 15)
+
+
+# PELGROM FIT
+def test_square_law_extraction_recovers_threshold_and_beta():
+    gate = np.array([0.9, 1.0, 1.1])
+    threshold = np.array([0.50, 0.52])
+    beta = np.array([2e-4, 3e-4])
+    current = 0.5 * beta * (gate[:, None] - threshold) ** 2
+    found_threshold, found_beta = pelgrom.extract(gate, current)
+    assert found_threshold == pytest.approx(threshold)
+    assert found_beta == pytest.approx(beta)
+
+
+def test_extraction_rejects_a_dead_device():
+    current = np.array([[1e-5, 0.0], [2e-5, 0.0]])
+    with pytest.raises(ValueError, match="no current"):
+        pelgrom.extract([0.9, 1.0], current)
+
+
+def test_fit_recovers_a_planted_coefficient_in_either_order():
+    sizes = [(2.0, 2.0), (4.0, 4.0), (8.0, 4.0)]
+    results = [pelgrom.SizeResult(w, l, 100, 3.5e-3 / math.sqrt(w * l), 0.0, 0.5, 1e-4) for w, l in sizes]
+    assert pelgrom.fit(results)[0] == pytest.approx(3.5e-3)
+    assert pelgrom.fit(results[::-1])[0] == pytest.approx(3.5e-3)
+
+
+def test_fit_needs_three_sizes():
+    result = pelgrom.SizeResult(2.0, 2.0, 100, 1e-3, 0.0, 0.5, 1e-4)
+    with pytest.raises(ValueError, match="three or more"):
+        pelgrom.fit([result, result])
+
+
+# AGAINST SIMULATION
+def test_predicted_unit_sigma_matches_a_direct_mismatch_run(tmp_path):
+    """The sized unit's current spread, straight from the kit's mismatch models."""
+    width, length, samples = SIZES["unit_w"], SIZES["unit_l"], 200
+    lines = ["direct mismatch of the unit", spice.library_line("tt", mismatch=True),
+             ".option seed=23", ".temp 27", f"Vg g 0 {SIZES['tt_vbn_v']}"]
+    for index in range(samples):
+        lines += [f"Vd{index} d{index} 0 {SIZES['tt_node_v']}",
+                  f"X{index} d{index} g 0 0 {spice.NFET} {devices.geometry(width, length)}"]
+    currents = " ".join(f"i(vd{index})" for index in range(samples))
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "op",
+              f"wrdata currents.txt {currents}", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", tmp_path)
+    _, current = spice.read_columns(tmp_path / "currents.txt", samples)
+    current = np.abs(current[0])
+    measured = np.std(current, ddof=1) / np.mean(current)
+    assert np.mean(current) == pytest.approx(SIZES["unit_current_ua"] * 1e-6, rel=0.05)
+    assert 0.75 < measured / SIZES["tt_sigma_unit"] < 1.33
+
+
+def test_headroom_matches_an_operating_point_of_the_whole_stack(tmp_path):
+    """Load, AMUX, weight-8 switch, cascode and units in one circuit at ss."""
+    weight = unit.HEADROOM_WEIGHT
+    current = SIZES["unit_current_ua"] * 1e-6
+    lines, _ = devices.header("sized stack at ss", "ss")
+    lines += ["Vavdd avdd 0 {vdd}", "Vdvdd dvdd 0 {vdd}",
+              f"Vbn vbn 0 {SIZES['ss_vbn_v']}", f"Vbc vbc 0 {SIZES['ss_vbc_v']}",
+              f"Rload avdd out {unit.LOAD}",
+              f"Xamux out dvdd sub 0 {spice.NFET} {devices.geometry(SIZES['amux_w'], SIZES['amux_l'])}",
+              f"Isub sub 0 {1e-3 - weight * current}",
+              f"Xswitch sub dvdd cd 0 {spice.NFET} "
+              f"{devices.geometry(SIZES['switch_w_per_unit'] * weight, SIZES['switch_l'])}",
+              f"Xcas cd vbc x 0 {spice.NFET} {devices.geometry(SIZES['cas_w'] * weight, SIZES['cas_l'])}",
+              f"Xunit x vbn 0 0 {spice.NFET} {devices.geometry(SIZES['unit_w'], SIZES['unit_l'])} m={weight}",
+              ".control", "set num_threads=1", "op",
+              *devices.probes("Xunit", "unit"), *devices.probes("Xcas", "cas"),
+              "let vcd = v(cd)", "print vcd", "print vdsat_unit", "print vdsat_cas", "print id_unit",
+              ".endc", ".end"]
+    figures = spice.run("\n".join(lines) + "\n", tmp_path, expect=("vcd", "vdsat_unit", "vdsat_cas", "id_unit"))
+    headroom = figures["vcd"] - figures["vdsat_unit"] - figures["vdsat_cas"]
+    assert figures["id_unit"] == pytest.approx(weight * current, rel=0.05)
+    assert headroom == pytest.approx(SIZES["ss_headroom_v"], abs=0.025)
+    assert unit.headroom_ok(headroom)
