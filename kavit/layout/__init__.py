@@ -1,0 +1,3 @@
+from kavit.layout import unit_source
+
+CELLS = {unit_source.NAME: unit_source}

@@ -1,0 +1,83 @@
+# LAYERS
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+LI_LABEL = (67, 5)
+MCON = (67, 44)
+MET1 = (68, 20)
+MET1_LABEL = (68, 5)
+MET1_PIN = (68, 16)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+MET2_LABEL = (69, 5)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+BOUNDARY = (235, 4)
+
+# GRID
+DBU = 0.001
+GRID = 0.005  # x.1b
+
+# DIFFUSION AND TAP
+GATE_WIDTH = 0.42  # difftap.2
+DIFF_SPACE = 0.27  # difftap.3
+
+# POLY
+POLY_WIDTH = 0.15  # poly.1a
+POLY_SPACE = 0.21  # poly.2
+POLY_DIFF_SPACE = 0.075  # poly.4
+POLY_TAP_SPACE = 0.055  # poly.5
+DIFF_GATE_EXTENSION = 0.25  # poly.7
+POLY_GATE_EXTENSION = 0.13  # poly.8
+
+# LICON
+LICON_SIZE = 0.17  # licon.1
+LICON_SPACE = 0.17  # licon.2
+LICON_NPC_SPACE = 0.09  # licon.4
+DIFF_LICON_ENCLOSURE = 0.04  # licon.5a
+DIFF_LICON_END_ENCLOSURE = 0.06  # licon.5c
+TAP_LICON_END_ENCLOSURE = 0.12  # licon.7
+POLY_LICON_ENCLOSURE = 0.05  # licon.8
+POLY_LICON_END_ENCLOSURE = 0.08  # licon.8a
+POLY_LICON_PSDM_SPACE = 0.11  # licon.9
+LICON_GATE_SPACE = 0.055  # licon.11
+POLY_LICON_DIFF_SPACE = 0.19  # licon.14
+NPC_LICON_ENCLOSURE = 0.1  # licon.15
+
+# NPC
+NPC_WIDTH = 0.27  # npc.1
+NPC_GATE_SPACE = 0.09  # npc.4
+
+# IMPLANTS
+NSDM_DIFF_ENCLOSURE = 0.125  # nsd.5a
+PSDM_TAP_ENCLOSURE = 0.125  # psd.5b
+OPPOSITE_IMPLANT_SPACE = 0.13  # psd.7
+
+# LI1
+LI_WIDTH = 0.17  # li.1
+LI_SPACE = 0.17  # li.3
+LI_LICON_ENCLOSURE = 0.08  # li.5
+LI_AREA = 0.0561  # li.6
+
+# MCON
+MCON_SIZE = 0.17  # ct.1
+MCON_SPACE = 0.19  # ct.2
+
+# MET1
+MET1_SPACE = 0.14  # m1.2
+MET1_MCON_ENCLOSURE = 0.03  # m1.4
+MET1_MCON_END_ENCLOSURE = 0.06  # m1.5
+MET1_AREA = 0.083  # m1.6
+
+
+def to_dbu(value):
+    """A length in um as whole database units (nm)."""
+    return int(round(value / DBU))
+
+
+def on_grid(value):
+    return abs(value / GRID - round(value / GRID)) < 1e-6
