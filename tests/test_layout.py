@@ -127,3 +127,23 @@ def test_netlist_takes_sizes_file(tmp_path):
         assert float(devices[name]["L"]) == pytest.approx(sizes[f"{prefix}_l"])
         assert int(float(devices[name]["nf"])) == sizes[f"{prefix}_nf"]
     assert re.search(r"^\.subckt kavit_unit_source D VBN VBC VSS$", text, re.M)
+
+
+# SIZES FILE
+def test_missing_sizes_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        unit_source.read_sizes(tmp_path / "absent.toml")
+
+
+def test_garbled_sizes_file_fails(tmp_path):
+    garbled = tmp_path / "sizes.toml"
+    garbled.write_text("unit_w = = 3.8\n")
+    with pytest.raises(ValueError):
+        unit_source.read_sizes(garbled)
+
+
+def test_sizes_file_without_a_key_fails(tmp_path):
+    partial = tmp_path / "sizes.toml"
+    partial.write_text("unit_w = 3.8\nunit_l = 2.5\n")
+    with pytest.raises(ValueError, match="has no unit_nf"):
+        unit_source.read_sizes(partial)

@@ -177,3 +177,59 @@ def test_headroom_matches_an_operating_point_of_the_whole_stack(tmp_path):
     assert figures["id_unit"] == pytest.approx(weight * current, rel=0.05)
     assert headroom == pytest.approx(SIZES["ss_headroom_v"], abs=0.025)
     assert unit.headroom_ok(headroom)
+
+
+# NGSPICE RUNNER
+def test_missing_data_file_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="no data file"):
+        spice.read_columns(tmp_path / "absent.txt", 2)
+
+
+def test_garbled_data_file_fails(tmp_path):
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0.9 1e-5 2e-5\n1.0 oops 3e-5\n")
+    with pytest.raises(spice.SpiceError, match="unreadable"):
+        spice.read_columns(garbled, 2)
+
+
+def test_short_data_file_fails(tmp_path):
+    short = tmp_path / "short.txt"
+    short.write_text("0.9 1e-5\n1.0 2e-5\n")
+    with pytest.raises(spice.SpiceError, match="1 data columns, expected 2"):
+        spice.read_columns(short, 2)
+
+
+def test_a_deck_with_an_error_fails(tmp_path):
+    deck = "broken deck\nX1 a b nosuchmodel\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(spice.SpiceError):
+        spice.run(deck, tmp_path)
+
+
+def test_a_figure_the_deck_never_printed_fails(tmp_path):
+    deck = "quiet deck\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(spice.SpiceError, match="printed no gain"):
+        spice.run(deck, tmp_path, expect=("gain",))
+
+
+# PICKING THE UNIT
+def _entry(width, length, tt, ff):
+    return {"w": width, "l": length, "sigmas": {"tt": tt, "ff": ff}}
+
+
+def test_the_worst_corner_decides_in_either_order():
+    small = _entry(2.0, 2.0, 0.010, 0.013)
+    large = _entry(4.0, 4.0, 0.006, 0.008)
+    assert unit.smallest_passing([small, large], 0.012) is large
+    swapped = _entry(2.0, 2.0, 0.013, 0.010)
+    assert unit.smallest_passing([large, swapped], 0.012) is large
+
+
+def test_the_smallest_passing_unit_wins_in_either_order():
+    small = _entry(2.0, 2.0, 0.010, 0.011)
+    large = _entry(4.0, 4.0, 0.006, 0.008)
+    assert unit.smallest_passing([small, large], 0.012) is small
+    assert unit.smallest_passing([large, small], 0.012) is small
+
+
+def test_no_passing_unit_gives_none():
+    assert unit.smallest_passing([_entry(2.0, 2.0, 0.02, 0.03)], 0.012) is None

@@ -181,6 +181,12 @@ def sigma_unit(point, pelgrom, width, length):
     return point.gm_over_id * pelgrom.sigma_vth(width, length)
 
 
+def smallest_passing(entries, target):
+    """The entry of least area whose worst-corner sigma meets the target, or None."""
+    passing = [entry for entry in entries if sigma_ok(max(entry["sigmas"].values()), target)]
+    return min(passing, key=lambda entry: entry["w"] * entry["l"], default=None)
+
+
 def choose_unit(pelgrom, sigma_target, current, work, corners=("tt", "ss", "ff")):
     """Per overdrive, the smallest unit that meets the sigma target at every corner."""
     candidates = [(overdrive, length) for overdrive in UNIT_OVERDRIVES for length in UNIT_LENGTHS]
@@ -189,16 +195,16 @@ def choose_unit(pelgrom, sigma_target, current, work, corners=("tt", "ss", "ff")
     points = {name: devices.bias_points(sized, current, 0.5, name, Path(work) / f"unit_{name}")
               for name in corners}
 
-    choices = {}
+    entries = {}
     for index, (overdrive, length) in enumerate(candidates):
         width = sized[index][0]
         sigmas = {name: sigma_unit(points[name][index], pelgrom, width, length) for name in corners}
-        sigma = max(sigmas.values())
-        if not sigma_ok(sigma, sigma_target) or overdrive in choices:
-            continue
-        choices[overdrive] = {"w": width, "l": length, "sigma": sigma, "sigmas": sigmas,
-                              "vdsat_ss": points.get("ss", points[corners[0]])[index].vdsat,
-                              "points": {name: points[name][index] for name in corners}}
+        entries.setdefault(overdrive, []).append({
+            "w": width, "l": length, "sigma": max(sigmas.values()), "sigmas": sigmas,
+            "vdsat_ss": points.get("ss", points[corners[0]])[index].vdsat,
+            "points": {name: points[name][index] for name in corners}})
+    choices = {overdrive: choice for overdrive, group in entries.items()
+               if (choice := smallest_passing(group, sigma_target)) is not None}
     if not choices:
         raise SizingError(f"no unit in the search meets sigma {sigma_target:.4f}")
     return choices
