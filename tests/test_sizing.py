@@ -233,3 +233,25 @@ def test_the_smallest_passing_unit_wins_in_either_order():
 
 def test_no_passing_unit_gives_none():
     assert unit.smallest_passing([_entry(2.0, 2.0, 0.02, 0.03)], 0.012) is None
+
+
+# FIGURES AGAINST HAND CALCULATIONS
+def test_pelgrom_sigma_matches_the_kit_constant_by_hand(tmp_path):
+    """The kit scales 3.356 mV um by small-width, short-length and small-area factors."""
+    width, length = 4.0, 4.0
+    result = pelgrom.measure_size(width, length, tmp_path, samples=200, seed=31)
+    factor = (0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965) * (0.001 * 56 / (width * length) + 0.999)
+    expected = 3.356e-3 * factor / math.sqrt(width * length)
+    assert result.sigma_vth == pytest.approx(expected, rel=0.15)
+
+
+def test_stack_resistance_matches_the_cascode_formula(tmp_path):
+    """Ro = ro1 (1 + (gm2 + gmb2) ro2) + ro2 from the simulated small-signal values."""
+    current = SIZES["unit_current_ua"] * 1e-6
+    unit_point, cascode_point, stack = devices.stack(
+        (SIZES["unit_w"], SIZES["unit_l"]), (SIZES["cas_w"], SIZES["cas_l"]), current,
+        SIZES["tt_node_v"], SIZES["tt_cascode_drain_v"], "tt", tmp_path)
+    ro1, ro2 = 1 / unit_point.gds, 1 / cascode_point.gds
+    expected = ro1 * (1 + (cascode_point.gm + cascode_point.gmbs) * ro2) + ro2
+    assert stack["ro_dc"] == pytest.approx(expected, rel=0.2)
+    assert stack["ro_dc"] == pytest.approx(SIZES["tt_ro_ohm"], rel=0.02)

@@ -6,6 +6,7 @@ from kavit import spice
 
 DIFF_LENGTH = 0.29      # um, source or drain diffusion past the gate, for junction areas
 SERVO_CAP = 1e3         # F, holds a servoed gate still in AC
+PROBES = ("vgs", "vth", "vdsat", "gm", "gds", "id", "gmbs")
 
 
 @dataclass
@@ -16,6 +17,7 @@ class Point:
     gm: float
     gds: float
     current: float
+    gmbs: float
 
     @property
     def overdrive(self):
@@ -44,11 +46,11 @@ def header(title, corner_name):
 
 def probes(instance, tag):
     device = spice.device_name(instance)
-    return [f"let {name}_{tag} = {device}[{name}]" for name in ("vgs", "vth", "vdsat", "gm", "gds", "id")]
+    return [f"let {name}_{tag} = {device}[{name}]" for name in PROBES]
 
 
 def read_point(figures, tag):
-    return Point(*(figures[f"{name}_{tag}"] for name in ("vgs", "vth", "vdsat", "gm", "gds", "id")))
+    return Point(*(figures[f"{name}_{tag}"] for name in PROBES))
 
 
 def bias_points(devices, current, drain_volts, corner_name, folder):
@@ -62,7 +64,7 @@ def bias_points(devices, current, drain_volts, corner_name, folder):
                   f"F{index} g{index} 0 Vd{index} -1"]
         control += probes(f"X{index}", index)
     names = [f"{name}_{index}" for index in range(len(devices))
-             for name in ("vgs", "vth", "vdsat", "gm", "gds", "id")]
+             for name in PROBES]
     lines += [".control", "set num_threads=1", "op", *control, *[f"print {name}" for name in names],
               ".endc", ".end"]
     figures = spice.run("\n".join(lines) + "\n", folder, expect=names)
@@ -89,7 +91,7 @@ def stack(unit, cascode, current, node_volts, drain_volts, corner_name, folder, 
               "Ecas vbcs 0 xref x 1000",
               "Rcas vbcs vbc 1meg",
               f"Cbc vbc 0 {SERVO_CAP}"]
-    names = [f"{name}_{tag}" for tag in ("unit", "cas") for name in ("vgs", "vth", "vdsat", "gm", "gds", "id")]
+    names = [f"{name}_{tag}" for tag in ("unit", "cas") for name in PROBES]
     names += ["vx", "vbn", "vbc"]
     lines += [".control", "set num_threads=1", "op",
               *probes("Xunit", "unit"), *probes("Xcas", "cas"),

@@ -18,11 +18,21 @@ The plan of `kavit_dac` went through one design review before work started, and 
 
 ## Second review
 
-These four cases came from reading the plan. None of their parts is built yet, so nothing was simulated for them. Each rule below is carried on the pending row of the part that must keep it.
+These four cases came from reading the plan. None of their parts is built yet, so no block was simulated for them. The figures of R2-1 to R2-3 were checked with `python3 docs/review_probe.py`, a numerical model of the held output of both sub-DACs (20 samples of the 2/5 fs pattern, every edge settling with 30 ps), which reads the image at fs/2 - fout from the waveform's integral and from 64 points per Ts at five grid offsets. Each rule below is carried on the pending row of the part that must keep it.
+
+| Probe case (run on 2026-12-19) | Integral | 64 points per Ts, over five offsets |
+|---|---|---|
+| A-to-B edges 32 ps late | -39.95 dBc | -45.48 to -36.72 dBc |
+| A-to-B edges 40 ps late | -38.01 dBc | -42.15 to -36.21 dBc |
+| CK at 49 % duty | -31.99 dBc | -32.80 to -30.58 dBc |
+| A and B 2 % apart | -37.72 dBc | -37.72 dBc |
+| A and B 1/63 apart | -39.73 dBc | -39.73 dBc |
+
+A gain error reads the same on both grids, which is why unit tests that plant only a gain error cannot expose the coarse grid.
 
 | ID | Case | Rule for the part | State |
 |---|---|---|---|
-| R2-1 | Two unit arrays mirrored about the block's centre line do not cancel a linear gradient across that line. A 2 % difference between the array centres is a 2 % gain error, about -37.7 dBc at 0.4 fs by the zero-order-hold ratio sinc(0.1)/sinc(0.4), and mismatch samples hold no gradient, so no row would see it. | Drop the mirrored arrangement. Both sub-DACs are interleaved in one array, their 63-unit centroids agree within a twentieth of a pitch, and the two one-unit cells sit either side of the centre. | not built yet (`kavit:cell:unit_array`) |
-| R2-2 | Resampling the output at 64 points per Ts (62.5 ps) is too coarse for edge errors of 30 to 40 ps, which use the whole image budget. The grid is locked to the clock, so its error does not average out. | `kavit.measure` integrates the piecewise-linear waveform over ngspice's own time points, with a small maximum step, for every bin. Its unit tests add a 32 ps edge shift at several grid offsets, expecting -40 dBc within 0.3 dB. | not built yet (`kavit_dac:spec:image*`) |
-| R2-3 | CK's duty cycle has no tolerance, yet the AMUX windows are CK's own high and low times. A 49 % clock is a 160 ps window difference, alpha of 1 %, about -32 dBc from the clock alone. | The port table and datasheet state a largest CK duty error of 0.1 %. The image that this error causes, from the fixed-code model, is added to the measured amplitude before image_dbc is reported. | not built yet (`kavit_dac:spec:image*`, `kavit:view:datasheet`) |
+| R2-1 | Two unit arrays mirrored about the block's centre line do not cancel a linear gradient across that line. A 2 % difference between the array centres is a 2 % gain error, -37.7 dBc at 0.4 fs, and mismatch samples hold no gradient, so no row would see it. | Drop the mirrored arrangement. Both sub-DACs are interleaved in one array, their 63-unit centroids agree within a twentieth of a pitch, and the two one-unit cells sit either side of the centre. | not built yet (`kavit:cell:unit_array`) |
+| R2-2 | Resampling the output at 64 points per Ts (62.5 ps) is too coarse for edge errors of 30 to 40 ps, which use the whole image budget. The grid is locked to the clock, so its error does not average out, and a 40 ps edge error that truly gives -38.0 dBc reads -42.2 dBc at one offset. | `kavit.measure` integrates the piecewise-linear waveform over ngspice's own time points, with a small maximum step, for every bin. Its unit tests add a 32 ps edge shift at several grid offsets, expecting -40 dBc within 0.3 dB. | not built yet (`kavit_dac:spec:image*`) |
+| R2-3 | CK's duty cycle has no tolerance, yet the AMUX windows are CK's own high and low times. A 49 % clock is a 160 ps window difference, alpha of 1 %, and -32.0 dBc from the clock alone. | The port table and datasheet state a largest CK duty error of 0.1 %. The image that this error causes, from the fixed-code model, is added to the measured amplitude before image_dbc is reported. | not built yet (`kavit_dac:spec:image*`, `kavit:view:datasheet`) |
 | R2-4 | A switch pair drawn with its drivers puts DVDD devices on the analog side of the N-well ring, which no check sees. | `switch_pair` is the steering quad alone. The cross-coupled driver is a primitive of its own in the DVDD strip, and the guard-ring check also fails when a DVDD device lies on the analog side of the ring. | not built yet (`kavit:cell:switch_pair`, `kavit:cell:guard_ring`) |
