@@ -2,7 +2,7 @@
 
 Each sub-DAC sinks 1 mA through 63 unit sources, so the unit carries 15.873 uA. The unit is an `nfet_01v8` current source under an `nfet_01v8` cascode. Its area is set by the DNL limit and its cascode by the output impedance that INL and PSRR need. Both must fit under the cascode drain at ss, where the AMUX and switch gates sit at DVDD = 1.62 V.
 
-All figures below come from one run of `python -m kavit.sizing` on commit 51ff1d4, on 2026-12-19, which wrote `kavit/sizes.toml` (3 min 56 s wall, 4.3 CPU minutes, two ngspice runs at a time). Every ngspice run had its own folder under `build/sizing/`, one thread and a fixed seed.
+All figures below come from one run of `python -m kavit.sizing` on commit b539b09, on 2026-12-19, which wrote `kavit/sizes.toml` (3 min 49 s wall, 4.1 CPU minutes, two ngspice runs at a time). Two earlier runs of the same search on commits 51ff1d4 and d112762 wrote the same file. Every ngspice run had its own folder under `build/sizing/`, one thread and a fixed seed.
 
 ## Mismatch of nfet_01v8
 
