@@ -11,6 +11,7 @@ CI must end within 60 minutes on two cores. Each stage's time below was measured
 | signoff drc, `kavit_unit_source` | 1 cell | 8 s | 5 min for all cells |
 | signoff lvs, `kavit_unit_source` | 1 cell | 1 s | |
 | signoff pex, `kavit_unit_source` | 1 cell | 1 s | |
+| unit bench, `kavit_unit_source` | 3 runs (tt, ss, ff) | 2 s | |
 | static, tone, sweep, ripple, settle benches | | not built yet | 85 min |
 | faults | | none listed yet | 16 min |
 | whole `.ci/run` | | 100 s wall, 94 s CPU | |
