@@ -255,3 +255,24 @@ def test_stack_resistance_matches_the_cascode_formula(tmp_path):
     expected = ro1 * (1 + (cascode_point.gm + cascode_point.gmbs) * ro2) + ro2
     assert stack["ro_dc"] == pytest.approx(expected, rel=0.2)
     assert stack["ro_dc"] == pytest.approx(SIZES["tt_ro_ohm"], rel=0.02)
+
+
+def test_worst_transition_against_a_monte_carlo_of_the_segmented_array():
+    """DNL spread of every code step of a 3 + 3 sub-DAC, from random unit currents."""
+    rng = np.random.default_rng(5)
+    sigma, trials = 0.01, 20000
+    weights = [8] * 7 + [4, 2, 1]
+    units = 1 + sigma * rng.standard_normal((trials, 63))
+    cells = np.split(units, np.cumsum(weights)[:-1], axis=1)
+    cell_current = np.stack([cell.sum(axis=1) for cell in cells], axis=1)
+    codes = np.arange(64)
+    on = np.array([[code // 8 > index for index in range(7)] + [bool(code & 4), bool(code & 2), bool(code & 1)]
+                   for code in codes], dtype=float)
+    output = cell_current @ on.T
+    lsb = (output[:, -1] - output[:, 0]) / 63
+    dnl = np.diff(output, axis=1) / lsb[:, None] - 1
+    spread = dnl.std(axis=0)
+    low, high, count = unit.worst_transition()
+    assert int(np.argmax(spread)) + 1 in range(high, 64, 8)
+    assert spread[high - 1] == pytest.approx(math.sqrt(count) * sigma, rel=0.05)
+    assert spread[high - 1] > 1.3 * spread[4 - 1]  # 3 to 4 swaps only 7 units

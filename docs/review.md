@@ -14,7 +14,7 @@ The plan of `kavit_dac` went through one design review before work started, and 
 | DR6 | a locked wildcard pending row hides regressions | one pending row per specification row, no wildcard over drc, lvs, pex or faults, met rows dropped for good | `signoff lock` passes on our copy; cells enter `signoff/kavit_dac.toml` only once clean | no specification row is met yet, so the run in which a met row is made to fail cannot be made until one is |
 | DR7 | CI time past 60 minutes on two cores | one static deck for three rows, 20-sample tone, nominal and mismatch forms, faults on nominal rows | `docs/budget.md`, with each stage's measured time | kept current with every stage |
 | DR8 | the guard-ring check turns CI red before the ring exists | the check runs as the command of the guard_ring_gap fault, added with the ring | the fault's signoff item, and the checker's own tests on rings drawn in the test | not built yet (`kavit:cell:guard_ring`, `kavit:fault:guard_ring_gap`) |
-| DR9 | make mc does not fit one working session | landed on one corner and a few seeds, then run whole in the background, sharded by seed | `docs/mc.md` | not built yet (`kavit:mc:long_form`) |
+| DR9 | make mc, about 18 CPU hours, is too long to land in one piece | landed on one corner and a few seeds, then run whole in the background, sharded by seed | `docs/mc.md` | not built yet (`kavit:mc:long_form`) |
 
 ## Second review
 
