@@ -1,5 +1,4 @@
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -116,7 +115,6 @@ def test_implant_and_npc_rules(tmp_path, sizes):
 
 
 # SCHEMATIC SIZES
-@pytest.mark.skipif(shutil.which("xschem") is None, reason="xschem is not installed")
 def test_netlist_takes_sizes_file(tmp_path):
     text = netlist(SCHEMATIC, tmp_path / "cell.spice").read_text()
     sizes = unit_source.read_sizes()

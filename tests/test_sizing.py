@@ -158,7 +158,7 @@ def test_headroom_matches_an_operating_point_of_the_whole_stack(tmp_path):
     """Load, AMUX, weight-8 switch, cascode and units in one circuit at ss."""
     weight = unit.HEADROOM_WEIGHT
     current = SIZES["unit_current_ua"] * 1e-6
-    lines, _ = devices.header("sized stack at ss", "ss")
+    lines = devices.header("sized stack at ss", "ss")
     lines += ["Vavdd avdd 0 {vdd}", "Vdvdd dvdd 0 {vdd}",
               f"Vbn vbn 0 {SIZES['ss_vbn_v']}", f"Vbc vbc 0 {SIZES['ss_vbc_v']}",
               f"Rload avdd out {unit.LOAD}",

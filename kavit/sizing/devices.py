@@ -41,7 +41,7 @@ def geometry(width, length, fingers=1):
 
 def header(title, corner_name):
     process, vdd, temp = spice.corner(corner_name)
-    return [title, spice.library_line(process), f".temp {temp}", f".param vdd={vdd}"], vdd
+    return [title, spice.library_line(process), f".temp {temp}", f".param vdd={vdd}"]
 
 
 def probes(instance, tag):
@@ -55,7 +55,7 @@ def read_point(figures, tag):
 
 def bias_points(devices, current, drain_volts, corner_name, folder):
     """Each (W, L) device sinks `current` at `drain_volts`; its gate is servoed to it."""
-    lines, _ = header("device operating points", corner_name)
+    lines = header("device operating points", corner_name)
     control = []
     for index, (width, length) in enumerate(devices):
         lines += [f"Vd{index} d{index} 0 {drain_volts}",
@@ -78,7 +78,7 @@ def stack(unit, cascode, current, node_volts, drain_volts, corner_name, folder, 
     node between them at `node_volts`, as the low-voltage cascode bias does.
     Returns both operating points and the output impedance at 1 Hz and 10 MHz.
     """
-    lines, _ = header("unit source stack", corner_name)
+    lines = header("unit source stack", corner_name)
     unit_w, unit_l = unit
     cascode_w, cascode_l = cascode
     lines += [f"Vd d 0 {drain_volts} ac 1",

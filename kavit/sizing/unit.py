@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.stats import norm
 
-from kavit import spice
+from kavit import pdk, spice
 from kavit.sizing import devices
 
 FULL_SCALE = 1e-3           # A, one sub-DAC
@@ -22,13 +22,11 @@ INL_IMPEDANCE_LSB = 0.1     # INL given to finite output impedance
 PSRR_MARGIN_DB = 6.0
 HEADROOM_MIN = 0.100        # V above the two Vdsat at the cascode drain
 NODE_MARGIN = 0.050         # V, unit drain above its Vdsat under the low-voltage bias
-GRID = 0.005                # um
 
 UNIT_OVERDRIVES = (0.40, 0.35, 0.30, 0.25, 0.20)
 UNIT_LENGTHS = (0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 6.0, 8.0)
 CASCODE_OVERDRIVE = 0.15
 CASCODE_LENGTHS = (0.15, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5)
-MIN_WIDTH = 0.42            # um, nfet_01v8 with a model bin
 WIDTH_PASSES = 4
 
 # AMUX and steering switch, inputs to the headroom budget
@@ -131,16 +129,16 @@ def impedance_ok(ro, z_10meg, ro_target, z_target):
 
 
 def snap(value):
-    return round(round(value / GRID) * GRID, 4)
+    return round(round(value / pdk.GRID) * pdk.GRID, 4)
 
 
 def size_widths(candidates, current, corner, folder, drain_volts=0.5):
     """Widths that give each (overdrive, L) its overdrive at `current`."""
-    widths = [max(MIN_WIDTH, length) for _, length in candidates]
+    widths = [max(pdk.GATE_WIDTH, length) for _, length in candidates]
     for index in range(WIDTH_PASSES):
         points = devices.bias_points(list(zip(widths, [l for _, l in candidates])), current,
                                      drain_volts, corner, Path(folder) / f"width_{index}")
-        widths = [max(MIN_WIDTH, width * (point.overdrive / target) ** 2)
+        widths = [max(pdk.GATE_WIDTH, width * (point.overdrive / target) ** 2)
                   for width, point, (target, _) in zip(widths, points, candidates)]
     return [snap(width) for width in widths]
 
@@ -152,7 +150,7 @@ def amux_drain_volts(corner="ss", folder="build/sizing/amux", amux_width=AMUX_WI
     if amux_width <= 0 or switch_width <= 0:
         raise ValueError("AMUX and switch widths must be positive")
     current = unit_current(full_scale)
-    lines, _ = devices.header("cascode drain under the AMUX", corner)
+    lines = devices.header("cascode drain under the AMUX", corner)
     lines += ["Vavdd avdd 0 {vdd}",
               "Vdvdd dvdd 0 {vdd}",
               f"Rload avdd out {LOAD}",
