@@ -1,4 +1,5 @@
-PYTHON ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
 BUILD := build
 CELLS := kavit_unit_source
 SIZES := kavit/sizes.toml
@@ -7,19 +8,30 @@ XSCHEMRC := xschem/xschemrc
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
+# Bench post scripts call python3, which must be the environment's
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 .PHONY: all build test signoff unit clean
 
 all: build signoff
 
 build: $(GDS) $(NETLISTS)
 
+# PYTHON ENVIRONMENT
+$(VENV)/installed: pyproject.toml
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -e .
+	touch $@
+
 # LAYOUTS
-$(BUILD)/gds/%.gds: $(SIZES) $(wildcard kavit/*.py kavit/layout/*.py)
+$(BUILD)/gds/%.gds: $(VENV)/installed $(SIZES) $(wildcard kavit/*.py kavit/layout/*.py)
 	$(PYTHON) -m kavit.layout $* $@
 
 # LVS NETLISTS
-$(BUILD)/netlist/%.spice: xschem/%.sch $(SIZES) $(XSCHEMRC)
-	$(PYTHON) -m kavit.netlist $< $@
+$(BUILD)/netlist/%.spice: $(VENV)/installed xschem/%.sch $(SIZES) $(XSCHEMRC)
+	$(PYTHON) -m kavit.netlist xschem/$*.sch $@
 
 # TESTS
 unit: build

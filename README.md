@@ -9,7 +9,7 @@ The first block is `kavit_dac`, a times-2 interleaved 6-bit current-steering DAC
     make          # builds every layout, netlist and deck, then runs signoff on kavit_dac
     make test     # builds, runs the unit tests and signoff, and prints signoff/pending
 
-`make build` only builds. `python -m kavit.sizing` re-runs the sizing and rewrites `kavit/sizes.toml` (about four minutes on two cores). `.ci/run` is what CI runs: it makes a fresh virtual environment in the clone, installs the package and calls `make test`.
+Both create the virtual environment `.venv` and install the package into it when it is missing, so a machine needs only the EDA tools, the kit under `$PDK_ROOT` and Python 3.11. `make build` only builds. `.venv/bin/python -m kavit.sizing` re-runs the sizing and rewrites `kavit/sizes.toml` (about four minutes on two cores). `.ci/run` is what CI runs: it checks the tools and calls `make test`.
 
 ## Tools
 
@@ -19,7 +19,7 @@ The first block is `kavit_dac`, a times-2 interleaved 6-bit current-steering DAC
 | ngspice | sizing runs and benches, one thread a run |
 | xschem | schematics, netlisted for LVS |
 | Magic, Netgen, KLayout | called by `signoff` for DRC, LVS and extraction |
-| Python 3.11 with numpy, scipy, gdstk, klayout, pytest | generators, sizing, checks and tests (installed from PyPI by `.ci/run`) |
+| Python 3.11 with numpy, scipy, gdstk, klayout, pytest, docutils | generators, sizing, checks and tests (installed from PyPI into `.venv` by `make`) |
 
 The process kit is sky130A under `$PDK_ROOT`. No package was installed in place of one that is not served.
 
@@ -32,7 +32,7 @@ The process kit is sky130A under `$PDK_ROOT`. No package was installed in place 
 | `xschem/` | schematics |
 | `benches/` | ngspice decks that signoff runs on the extracted cells |
 | `signoff/` | `kavit_dac.toml`, the locked limits file and the pending list |
-| `docs/` | sizing notes, review table, CI budget |
+| `doc/` | cell notes, sizing notes, the design review table `design_review.rst`, CI budget |
 | `tests/` | pytest; `cases/` for inputs we write, `fixtures/` for files taken from elsewhere, `faults/` for planted patches |
 
 GDS, extracted netlists, waveforms and logs are written under `build/` and are never committed.
