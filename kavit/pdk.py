@@ -81,3 +81,12 @@ def to_dbu(value):
 
 def on_grid(value):
     return abs(value / GRID - round(value / GRID)) < 1e-6
+
+
+# VIA1 AND MET2
+VIA1_SIZE = 0.15  # via.1a
+MET1_VIA1_ENCLOSURE = 0.055  # via.4a
+MET1_VIA1_END_ENCLOSURE = 0.085  # via.5a
+MET2_SPACE = 0.14  # m2.2
+MET2_VIA1_ENCLOSURE = 0.055  # m2.4
+MET2_VIA1_END_ENCLOSURE = 0.085  # m2.5

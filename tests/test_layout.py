@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from kavit import pdk
-from kavit.layout import unit_source
+from kavit.layout import CELLS, switch_pair, unit_source
 from kavit.layout.device import Nfet
 from kavit.netlist import netlist
 
@@ -98,9 +98,15 @@ def test_gates_follow_sizes(tmp_path, sizes):
 
 
 # RULES THE KIT DECKS LEAVE OUT
-@pytest.mark.parametrize("sizes", [None, OTHER_SIZES])
-def test_implant_and_npc_rules(tmp_path, sizes):
-    layout, top = read_back(unit_source.write(tmp_path / "cell.gds", sizes))
+SWITCH_SIZES = {"switch_w_per_unit": 2.5, "switch_l": 0.18}
+RULE_CASES = [("kavit_unit_source", sizes) for sizes in (None, OTHER_SIZES)]
+RULE_CASES += [(name, sizes) for name in switch_pair.CELLS for sizes in (None, SWITCH_SIZES)]
+
+
+@pytest.mark.parametrize("cell, sizes", RULE_CASES,
+                         ids=[f"{cell}-{'file' if sizes is None else 'other'}" for cell, sizes in RULE_CASES])
+def test_implant_and_npc_rules(tmp_path, cell, sizes):
+    layout, top = read_back(CELLS[cell].write(tmp_path / "cell.gds", sizes))
     region = lambda layer: db.Region(top.shapes(layout.layer(*layer))).merged()
     diff, tap, poly, licon = region(pdk.DIFF), region(pdk.TAP), region(pdk.POLY), region(pdk.LICON)
     nsdm, psdm, npc = region(pdk.NSDM), region(pdk.PSDM), region(pdk.NPC)

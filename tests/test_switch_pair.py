@@ -1,0 +1,302 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from kavit import pdk
+from kavit.layout import CELLS, switch_pair
+from kavit.netlist import netlist
+
+ROOT = Path(__file__).resolve().parents[1]
+OTHER_SIZES = {"switch_w_per_unit": 2.5, "switch_l": 0.18}
+SIZES = [None, OTHER_SIZES]
+CASES = [(weight, sizes) for weight in switch_pair.WEIGHTS for sizes in SIZES]
+CASE_IDS = [f"w{weight}-{'file' if sizes is None else 'other'}" for weight, sizes in CASES]
+
+# Conductors and the cuts between them, as the kit stacks them
+CONDUCTORS = {"poly": pdk.POLY, "li": pdk.LI, "met1": pdk.MET1, "met2": pdk.MET2}
+CUTS = [(pdk.LICON, "poly", "li"), (pdk.LICON, "sd", "li"), (pdk.MCON, "li", "met1"), (pdk.VIA1, "met1", "met2")]
+
+
+def schematic(weight):
+    return ROOT / "xschem" / f"kavit_switch_pair_w{weight}.sch"
+
+
+def schematic_ports(weight):
+    text = schematic(weight).read_text()
+    return re.findall(r"^C \{(?:ipin|opin|iopin)\.sym\}.*\blab=(\w+)", text, re.M)
+
+
+def sizes_of(sizes):
+    return switch_pair.read_sizes() if sizes is None else sizes
+
+
+def read_back(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout, layout.top_cell()
+
+
+class Layout:
+    """Merged layers of a written cell and its labels, read back from the GDS."""
+
+    def __init__(self, path):
+        self.layout, self.top = read_back(path)
+        region = lambda layer: db.Region(self.top.begin_shapes_rec(self.layout.layer(*layer))).merged()
+        self.layers = {key: region(layer) for key, layer in CONDUCTORS.items()}
+        self.diff = region(pdk.DIFF)
+        self.gates = self.layers["poly"] & self.diff
+        self.layers["sd"] = (self.diff - self.layers["poly"]).merged()
+        self.cuts = {layer: region(layer) for layer in (pdk.LICON, pdk.MCON, pdk.VIA1)}
+        self.labels = {}
+        for shape in self.top.shapes(self.layout.layer(*pdk.MET1_LABEL)).each():
+            if shape.is_text():
+                self.labels[shape.text.string] = shape.text.trans.disp
+
+    def net(self, label):
+        """Every conductor joined to the met1 under a label."""
+        point = self.labels[label]
+        seed = db.Region(db.Box(point, point).enlarged(1, 1))
+        net = {key: db.Region() for key in self.layers}
+        net["met1"] = self.layers["met1"].interacting(seed)
+        assert not net["met1"].is_empty(), f"{label} is not on met1"
+        while True:
+            before = sum(region.count() for region in net.values())
+            for cut, lower, upper in CUTS:
+                for here, there in ((lower, upper), (upper, lower)):
+                    touched = self.cuts[cut] & net[here]
+                    net[there] = (net[there] + self.layers[there].interacting(touched)).merged()
+            if sum(region.count() for region in net.values()) == before:
+                return net
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gds")
+    cells = {}
+    for weight, sizes in CASES:
+        path = folder / f"w{weight}_{'file' if sizes is None else 'other'}.gds"
+        switch_pair.write(path, weight, sizes)
+        cells[weight, sizes is None] = Layout(path)
+    return cells
+
+
+def cell(written, weight, sizes):
+    return written[weight, sizes is None]
+
+
+def centroid(gates):
+    """Area-weighted centre of the gates, twice over, in nm, and their area."""
+    area = x = y = 0
+    for polygon in gates.each():
+        assert polygon.is_box()
+        box = polygon.bbox()
+        area += box.area()
+        x += box.area() * (box.left + box.right)
+        y += box.area() * (box.bottom + box.top)
+    return x, y, area
+
+
+# BAD PARAMETERS
+@pytest.mark.parametrize("weight", [0, 3, 16, -1, 2.0, "8", True, None])
+def test_weight_outside_the_set_fails(weight, tmp_path):
+    with pytest.raises(ValueError, match="weight must be one of 1, 2, 4, 8"):
+        switch_pair.write(tmp_path / "bad.gds", weight, {"switch_w_per_unit": 1.0, "switch_l": 0.15})
+
+
+@pytest.mark.parametrize("weight", switch_pair.WEIGHTS)
+def test_half_just_below_the_minimum_fails(weight, tmp_path):
+    with pytest.raises(ValueError, match="below the kit minimum of 0.42 um"):
+        switch_pair.write(tmp_path / "bad.gds", weight, {"switch_w_per_unit": 0.83, "switch_l": 0.15})
+
+
+@pytest.mark.parametrize("weight", switch_pair.WEIGHTS)
+def test_half_at_the_minimum_is_drawn(weight, tmp_path):
+    layout = Layout(switch_pair.write(tmp_path / "cell.gds", weight, {"switch_w_per_unit": 0.84, "switch_l": 0.15}))
+    heights = {polygon.bbox().height() for polygon in layout.gates.each()}
+    assert heights == {420}
+
+
+@pytest.mark.parametrize("sizes, message", [
+    ({"switch_w_per_unit": 1.005, "switch_l": 0.15}, "off the 0.005 um grid"),
+    ({"switch_w_per_unit": 0.845, "switch_l": 0.15}, "off the 0.005 um grid"),
+    ({"switch_w_per_unit": 1.0, "switch_l": 0.152}, "off the 0.005 um grid"),
+    ({"switch_w_per_unit": 1.0, "switch_l": 0.145}, "below the kit minimum"),
+    ({"switch_w_per_unit": 0.0, "switch_l": 0.15}, "positive number"),
+    ({"switch_w_per_unit": "1.0", "switch_l": 0.15}, "positive number"),
+    ({"switch_w_per_unit": 1.0, "switch_l": -0.15}, "positive number"),
+    ({"switch_w_per_unit": 1.0}, "no switch_l"),
+    ({"switch_l": 0.15}, "no switch_w_per_unit"),
+])
+def test_bad_size_fails(sizes, message, tmp_path):
+    with pytest.raises(ValueError, match=message):
+        switch_pair.write(tmp_path / "bad.gds", 8, sizes)
+
+
+def test_unknown_weight_on_the_command_line_fails(tmp_path):
+    run = subprocess.run([sys.executable, "-m", "kavit.layout", "kavit_switch_pair_w3", str(tmp_path / "bad.gds")],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 2
+    assert "no generator for kavit_switch_pair_w3" in run.stderr
+    assert not (tmp_path / "bad.gds").exists()
+
+
+# SIZES FILE
+def test_sizes_file_without_a_key_fails(tmp_path):
+    partial = tmp_path / "sizes.toml"
+    partial.write_text("switch_w_per_unit = 1.0\nunit_w = 3.8\n")
+    with pytest.raises(ValueError, match="has no switch_l"):
+        switch_pair.read_sizes(partial)
+
+
+def test_garbled_sizes_file_fails(tmp_path):
+    garbled = tmp_path / "sizes.toml"
+    garbled.write_text("switch_w_per_unit = = 1.0\nswitch_l = 0.15\n")
+    with pytest.raises(ValueError):
+        switch_pair.read_sizes(garbled)
+
+
+def test_missing_sizes_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        switch_pair.read_sizes(tmp_path / "absent.toml")
+
+
+# PORTS
+@pytest.mark.parametrize("weight", switch_pair.WEIGHTS)
+def test_ports_match_schematic(weight):
+    assert schematic_ports(weight) == list(switch_pair.PORTS)
+
+
+@pytest.mark.parametrize("weight, sizes", CASES, ids=CASE_IDS)
+def test_port_labels_sit_on_their_own_met1(written, weight, sizes):
+    layout = cell(written, weight, sizes)
+    assert layout.top.name == f"kavit_switch_pair_w{weight}"
+    assert sorted(layout.labels) == sorted(schematic_ports(weight))
+    pieces = {}
+    for label in layout.labels:
+        net = layout.net(label)
+        pieces[label] = net["met1"]
+    for label, metal in pieces.items():
+        for other, other_metal in pieces.items():
+            if other != label:
+                assert (metal & other_metal).is_empty(), f"{label} and {other} share met1"
+
+
+def test_cell_from_the_command_line(tmp_path):
+    path = tmp_path / "kavit_switch_pair_w8.gds"
+    subprocess.run([sys.executable, "-m", "kavit.layout", "kavit_switch_pair_w8", str(path)], cwd=ROOT, check=True)
+    layout, top = read_back(path)
+    assert top.name == "kavit_switch_pair_w8"
+    assert set(CELLS) >= {f"kavit_switch_pair_w{weight}" for weight in switch_pair.WEIGHTS}
+
+
+# OUTLINE
+@pytest.mark.parametrize("weight, sizes", CASES, ids=CASE_IDS)
+def test_outline_holds_everything(written, weight, sizes):
+    layout = cell(written, weight, sizes)
+    outline = db.Region(layout.top.shapes(layout.layout.layer(*pdk.BOUNDARY)))
+    assert outline.count() == 1 and outline.is_box()
+    box = outline.bbox()
+    assert box == layout.top.bbox()
+    assert box.left == 0 and box.bottom == 0
+    for value in (box.left, box.bottom, box.right, box.top):
+        assert value % pdk.to_dbu(pdk.GRID) == 0
+
+
+@pytest.mark.parametrize("sizes", SIZES, ids=["file", "other"])
+def test_weights_share_one_height(written, sizes):
+    heights = {cell(written, weight, sizes).top.bbox().height() for weight in switch_pair.WEIGHTS}
+    assert len(heights) == 1
+
+
+# GATES
+@pytest.mark.parametrize("weight, sizes", CASES, ids=CASE_IDS)
+def test_gates_follow_sizes(written, weight, sizes):
+    layout = cell(written, weight, sizes)
+    values = sizes_of(sizes)
+    width, length = values["switch_w_per_unit"], values["switch_l"]
+    assert layout.gates.count() == 4 * weight
+    assert layout.gates.area() * pdk.DBU ** 2 == pytest.approx(2 * weight * width * length)
+    for polygon in layout.gates.each():
+        box = polygon.bbox()
+        assert (box.width(), box.height()) == (pdk.to_dbu(length), pdk.to_dbu(width / 2))
+
+
+@pytest.mark.parametrize("weight, sizes", CASES, ids=CASE_IDS)
+def test_each_gate_belongs_to_one_switch(written, weight, sizes):
+    layout = cell(written, weight, sizes)
+    poly = {gate: layout.net(gate)["poly"] for gate in ("GP", "GN")}
+    assert (poly["GP"] & poly["GN"]).is_empty()
+    for polygon in layout.gates.each():
+        gate = db.Region(polygon)
+        owners = [name for name, region in poly.items() if not region.interacting(gate).is_empty()]
+        assert len(owners) == 1, f"gate at {polygon.bbox()} reaches {owners}"
+    assert layout.gates.interacting(poly["GP"]).count() == 2 * weight
+    assert layout.gates.interacting(poly["GN"]).count() == 2 * weight
+
+
+@pytest.mark.parametrize("weight, sizes", CASES, ids=CASE_IDS)
+def test_each_gate_lies_between_the_common_source_and_its_drain(written, weight, sizes):
+    layout = cell(written, weight, sizes)
+    sd = {label: layout.net(label)["sd"] for label in ("CS", "DP", "DN")}
+    for gate, drain in (("GP", "DP"), ("GN", "DN")):
+        for polygon in layout.gates.interacting(layout.net(gate)["poly"]).each():
+            sides = db.Region(polygon).sized(1)
+            reached = sorted(label for label, region in sd.items() if not region.interacting(sides).is_empty())
+            assert reached == sorted(["CS", drain]), f"{gate} gate at {polygon.bbox()} reaches {reached}"
+
+
+# COMMON CENTROID
+@pytest.mark.parametrize("weight, sizes", CASES, ids=CASE_IDS)
+def test_both_switches_centre_on_the_quad(written, weight, sizes):
+    layout = cell(written, weight, sizes)
+    quad = layout.diff.bbox()
+    centre_x, centre_y = quad.left + quad.right, quad.bottom + quad.top
+    for gate in ("GP", "GN"):
+        x, y, area = centroid(layout.gates.interacting(layout.net(gate)["poly"]))
+        assert area > 0
+        assert (x, y) == (centre_x * area, centre_y * area), f"{gate} centroid off the quad's centre"
+
+
+@pytest.mark.parametrize("weight, sizes", CASES, ids=CASE_IDS)
+def test_halves_sit_on_opposite_diagonals(written, weight, sizes):
+    layout = cell(written, weight, sizes)
+    rows = list(layout.diff.each())
+    assert len(rows) == 2
+    quad = layout.diff.bbox()
+    centre_x, centre_y = quad.left + quad.right, quad.bottom + quad.top
+    corners = {}
+    for gate in ("GP", "GN"):
+        gates = layout.gates.interacting(layout.net(gate)["poly"])
+        halves = []
+        for diffusion in rows:
+            x, y, area = centroid(gates & db.Region(diffusion))
+            halves.append((x, y, area))
+        (x0, y0, area0), (x1, y1, area1) = halves
+        assert area0 == area1 > 0, f"{gate} halves differ in area"
+        signs = [((x > centre_x * area) - (x < centre_x * area), (y > centre_y * area) - (y < centre_y * area))
+                 for x, y, area in halves]
+        assert all(sx != 0 and sy != 0 for sx, sy in signs), f"{gate} half on an axis of the quad"
+        assert signs[0] == (-signs[1][0], -signs[1][1]), f"{gate} halves not on a diagonal"
+        corners[gate] = set(signs)
+    assert corners["GP"].isdisjoint(corners["GN"])
+
+
+# SCHEMATIC SIZES
+@pytest.mark.parametrize("weight", switch_pair.WEIGHTS)
+def test_netlist_takes_sizes_file(weight, tmp_path):
+    text = netlist(schematic(weight), tmp_path / "cell.spice").read_text()
+    sizes = switch_pair.read_sizes()
+    devices = {line.split()[0]: (line.split()[1:4], dict(re.findall(r"(\w+)=(\S+)", line)))
+               for line in text.splitlines() if "sky130_fd_pr__nfet_01v8" in line}
+    assert sorted(devices) == ["XM1", "XM2"]
+    assert devices["XM1"][0] == ["DP", "GP", "CS"]
+    assert devices["XM2"][0] == ["DN", "GN", "CS"]
+    for _, values in devices.values():
+        assert float(values["W"]) == pytest.approx(weight * sizes["switch_w_per_unit"])
+        assert float(values["L"]) == pytest.approx(sizes["switch_l"])
+        assert int(float(values["nf"])) == 2 * weight
+    assert re.search(rf"^\.subckt kavit_switch_pair_w{weight} CS DP DN GP GN VSS$", text, re.M)
