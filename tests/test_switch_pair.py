@@ -11,6 +11,7 @@ from kavit.layout import CELLS, switch_pair
 from kavit.netlist import netlist
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES_FOLDER = ROOT / "tests" / "cases"
 OTHER_SIZES = {"switch_w_per_unit": 2.5, "switch_l": 0.18}
 SIZES = [None, OTHER_SIZES]
 CASES = [(weight, sizes) for weight in switch_pair.WEIGHTS for sizes in SIZES]
@@ -145,18 +146,14 @@ def test_unknown_weight_on_the_command_line_fails(tmp_path):
 
 
 # SIZES FILE
-def test_sizes_file_without_a_key_fails(tmp_path):
-    partial = tmp_path / "sizes.toml"
-    partial.write_text("switch_w_per_unit = 1.0\nunit_w = 3.8\n")
+def test_sizes_file_without_a_key_fails():
     with pytest.raises(ValueError, match="has no switch_l"):
-        switch_pair.read_sizes(partial)
+        switch_pair.read_sizes(CASES_FOLDER / "switch_sizes_no_length.toml")
 
 
-def test_garbled_sizes_file_fails(tmp_path):
-    garbled = tmp_path / "sizes.toml"
-    garbled.write_text("switch_w_per_unit = = 1.0\nswitch_l = 0.15\n")
-    with pytest.raises(ValueError):
-        switch_pair.read_sizes(garbled)
+def test_garbled_sizes_file_fails():
+    with pytest.raises(ValueError, match="Expected value|Invalid"):
+        switch_pair.read_sizes(CASES_FOLDER / "switch_sizes_garbled.toml")
 
 
 def test_missing_sizes_file_fails(tmp_path):
