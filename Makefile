@@ -1,7 +1,7 @@
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 BUILD := build
-CELLS := kavit_unit_source
+CELLS := kavit_unit_source kavit_switch_driver
 SIZES := kavit/sizes.toml
 XSCHEMRC := xschem/xschemrc
 

@@ -81,3 +81,17 @@ def to_dbu(value):
 
 def on_grid(value):
     return abs(value / GRID - round(value / GRID)) < 1e-6
+
+
+# N-WELL, P-FET AND TAP ROWS
+NWELL_WIDTH = 0.84  # nwell.1
+NWELL_SPACE = 1.27  # nwell.2a
+NWELL_PDIFF_ENCLOSURE = 0.18  # difftap.8
+NDIFF_NWELL_SPACE = 0.34  # difftap.9
+NWELL_NTAP_ENCLOSURE = 0.18  # difftap.10
+PTAP_NWELL_SPACE = 0.13  # difftap.11
+PSDM_DIFF_ENCLOSURE = 0.125  # psd.5a
+NSDM_TAP_ENCLOSURE = 0.125  # nsd.5b
+IMPLANT_WIDTH = 0.38  # nsd.1
+IMPLANT_AREA = 0.265  # nsd.10a
+GATE_TAP_SPACE = 0.3  # poly.6

@@ -304,3 +304,81 @@ def met1_pad(shapes, xs, y):
     box = db.Box(left, y - enclosure, right, y + mcon + enclosure)
     shapes.add(pdk.MET1, *edges(box))
     return box
+
+
+# DEVICE ROWS
+class Row:
+    """Single-finger devices side by side on one diffusion of width W, strip 0 centred on x = 0.
+
+    Gate k lies between strips k and k + 1. The row draws diffusion, contacts and li1 only. The cell
+    draws the poly, the implants and, for pfets, the N-well, and decides which strips share a net.
+    """
+
+    def __init__(self, width, length, gates):
+        check_size(width, length, 1)
+        if isinstance(gates, bool) or not isinstance(gates, int) or gates < 1:
+            raise ValueError(f"gates must be a whole number of at least 1, got {gates!r}")
+        licon = D(pdk.LICON_SIZE)
+        gate_space = D(pdk.LICON_GATE_SPACE)
+        self.finger_width = D(width)
+        self.length = D(length)
+        self.half_licon = licon // 2
+        self.pitch = self.length + 2 * gate_space + licon
+        self.strips = [index * self.pitch for index in range(gates + 1)]
+        self.gates = [x + self.half_licon + gate_space for x in self.strips[:-1]]
+        self.end = max(self.half_licon + D(pdk.DIFF_LICON_ENCLOSURE),
+                       D(pdk.DIFF_GATE_EXTENSION) - self.half_licon - gate_space)
+        self.diff = db.Box(-self.end, 0, self.strips[-1] + self.end, self.finger_width)
+
+        end_enclosure = D(pdk.DIFF_LICON_END_ENCLOSURE)
+        self.contacts = row(end_enclosure, self.finger_width - end_enclosure, licon, D(pdk.LICON_SPACE))
+        if not self.contacts:
+            raise ValueError(f"width {width:g} um holds no diffusion contact")
+        self.strip_bottom = self.contacts[0] - D(pdk.LI_LICON_ENCLOSURE)
+        self.strip_top = self.contacts[-1] + licon + D(pdk.LI_LICON_ENCLOSURE)
+
+    def gate_middle(self, index):
+        return self.gates[index] + self.length // 2
+
+    def draw(self, shapes, dx, dy, reach=None):
+        """Draw at (dx, dy) nm; reach maps a strip index to the y (cell nm) that its li1 runs to."""
+        reach = reach or {}
+        licon = D(pdk.LICON_SIZE)
+        shapes.add(pdk.DIFF, *edges(self.diff.moved(dx, dy)))
+        for index, x in enumerate(self.strips):
+            for y in self.contacts:
+                shapes.add(pdk.LICON, dx + x - self.half_licon, dy + y, dx + x + self.half_licon, dy + y + licon)
+            bottom, top = dy + self.strip_bottom, dy + self.strip_top
+            target = reach.get(index)
+            if target is not None:
+                bottom, top = min(bottom, target), max(top, target)
+            shapes.add(pdk.LI, dx + x - self.half_licon, bottom, dx + x + self.half_licon, top)
+
+
+# TAP ROWS
+def tap_row(shapes, outline, bottom, margin):
+    """A straight tap from margin inside the outline's sides, lower edge at y = bottom, with li1 along it and a met1 rail edge to edge.
+
+    The implant, and the N-well for an N+ tap, are the cell's. Returns the tap box, the li1 box and the rail as (y0, y1).
+    """
+    licon = D(pdk.LICON_SIZE)
+    side = D(pdk.DIFF_LICON_ENCLOSURE)
+    tap = db.Box(outline.left + margin, bottom, outline.right - margin, bottom + TAP_WIDTH)
+    if tap.width() < licon + 2 * D(pdk.TAP_LICON_END_ENCLOSURE):
+        raise ValueError("outline too narrow for a tap row")
+    li = tap.enlarged(-side, -side)
+    shapes.add(pdk.TAP, *edges(tap))
+    shapes.add(pdk.LI, *edges(li))
+
+    y = bottom + side
+    along = D(pdk.TAP_LICON_END_ENCLOSURE)
+    for x in row(tap.left + along, tap.right - along, licon, D(pdk.LICON_SPACE)):
+        shapes.add(pdk.LICON, x, y, x + licon, y + licon)
+
+    mcon = D(pdk.MCON_SIZE)
+    enclosure = D(pdk.MET1_MCON_ENCLOSURE)
+    for x in row(li.left, li.right, mcon, D(pdk.MCON_SPACE)):
+        shapes.add(pdk.MCON, x, y, x + mcon, y + mcon)
+    rail = (y - enclosure, y + mcon + enclosure)
+    shapes.add(pdk.MET1, outline.left, rail[0], outline.right, rail[1])
+    return tap, li, rail
