@@ -2,6 +2,7 @@
 
 import math
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -32,9 +33,11 @@ WIDTH_PASSES = 4
 # AMUX and steering switch, inputs to the headroom budget
 AMUX_WIDTH = 40.0
 AMUX_LENGTH = 0.15
-SWITCH_WIDTH_PER_UNIT = 1.0
+SWITCH_WIDTH_PER_UNIT = 1.0          # um, first pass only; the switch search replaces it
 SWITCH_LENGTH = 0.15
 HEADROOM_WEIGHT = 8
+CELL_WEIGHTS = (1, 2, 4, 8)
+SWITCH_HALVES = 2                    # the quad draws each switch as two halves
 
 
 class SizingError(RuntimeError):
@@ -143,26 +146,62 @@ def size_widths(candidates, current, corner, folder, drain_volts=0.5):
     return [snap(width) for width in widths]
 
 
+def switch_geometry(width, length):
+    """A switch of total width `width` as the quad's two halves.
+
+    The halves are two devices (m) and not two fingers (nf): ngspice picks the kit's model bin
+    from the total width but evaluates it at the finger's width, which at ff and -40 C gives a
+    negative mobility for some widths and elsewhere lands outside the bin.
+    """
+    return f"{devices.geometry(width / SWITCH_HALVES, length)} m={SWITCH_HALVES}"
+
+
+def drain_lines(tag, weight, halves, amux_width, amux_length, switch_width, switch_length, full_scale):
+    current = unit_current(full_scale)
+    if halves:
+        switch = switch_geometry(switch_width * weight, switch_length)
+    else:
+        switch = devices.geometry(switch_width * weight, switch_length)
+    return [f"Rload{tag} avdd out{tag} {LOAD}",
+            f"Xamux{tag} out{tag} dvdd sub{tag} 0 {spice.NFET} {devices.geometry(amux_width, amux_length)}",
+            f"Isub{tag} sub{tag} 0 {full_scale - weight * current}",
+            f"Xswitch{tag} sub{tag} dvdd cd{tag} 0 {spice.NFET} {switch}",
+            f"Icell{tag} cd{tag} 0 {weight * current}"]
+
+
 def amux_drain_volts(corner="ss", folder="build/sizing/amux", amux_width=AMUX_WIDTH,
                      amux_length=AMUX_LENGTH, switch_width=SWITCH_WIDTH_PER_UNIT,
                      switch_length=SWITCH_LENGTH, weight=HEADROOM_WEIGHT, full_scale=FULL_SCALE):
     """Cascode drain of a weight-w cell with the whole full scale through one AMUX switch."""
     if amux_width <= 0 or switch_width <= 0:
         raise ValueError("AMUX and switch widths must be positive")
-    current = unit_current(full_scale)
     lines = devices.header("cascode drain under the AMUX", corner)
-    lines += ["Vavdd avdd 0 {vdd}",
-              "Vdvdd dvdd 0 {vdd}",
-              f"Rload avdd out {LOAD}",
-              f"Xamux out dvdd sub 0 {spice.NFET} {devices.geometry(amux_width, amux_length)}",
-              f"Isub sub 0 {full_scale - weight * current}",
-              f"Xswitch sub dvdd cd 0 {spice.NFET} {devices.geometry(switch_width * weight, switch_length)}",
-              f"Icell cd 0 {weight * current}",
+    lines += ["Vavdd avdd 0 {vdd}", "Vdvdd dvdd 0 {vdd}",
+              *drain_lines("", weight, False, amux_width, amux_length, switch_width, switch_length, full_scale),
               ".control", "set num_threads=1", "op",
               "let vcd = v(cd)", "let vsub = v(sub)", "let vout = v(out)",
               "print vcd", "print vsub", "print vout", ".endc", ".end"]
     figures = spice.run("\n".join(lines) + "\n", folder, expect=("vcd", "vsub", "vout"))
     return figures["vcd"]
+
+
+def cell_drain_volts(corner="ss", folder="build/sizing/cells", amux_width=AMUX_WIDTH,
+                     amux_length=AMUX_LENGTH, switch_width=SWITCH_WIDTH_PER_UNIT,
+                     switch_length=SWITCH_LENGTH, weights=CELL_WEIGHTS, full_scale=FULL_SCALE):
+    """Cascode drain of every cell weight, each switch drawn as the quad's two halves."""
+    if amux_width <= 0 or switch_width <= 0:
+        raise ValueError("AMUX and switch widths must be positive")
+    lines = devices.header("cascode drain of every cell", corner)
+    lines += ["Vavdd avdd 0 {vdd}", "Vdvdd dvdd 0 {vdd}"]
+    for weight in weights:
+        lines += drain_lines(f"w{weight}", weight, True, amux_width, amux_length,
+                             switch_width, switch_length, full_scale)
+    names = [f"vcd_w{weight}" for weight in weights]
+    lines += [".control", "set num_threads=1", "op",
+              *[f"let vcd_w{weight} = v(cdw{weight})" for weight in weights],
+              *[f"print {name}" for name in names], ".endc", ".end"]
+    figures = spice.run("\n".join(lines) + "\n", folder, expect=names)
+    return {weight: figures[f"vcd_w{weight}"] for weight in weights}
 
 
 @dataclass
@@ -172,6 +211,7 @@ class UnitSizes:
     unit_overdrive: float
     cascode_w: float
     cascode_l: float
+    switch_width: float                     # um a unit, the width the headroom was solved with
     figures: dict = field(default_factory=dict)
 
 
@@ -208,7 +248,20 @@ def choose_unit(pelgrom, sigma_target, current, work, corners=("tt", "ss", "ff")
     return choices
 
 
-def size(limits_path, work, pelgrom, amux_width=AMUX_WIDTH, full_scale=FULL_SCALE, log=print):
+@dataclass
+class Choice:
+    """Unit per overdrive and cascode widths, which no switch width changes."""
+    current: float
+    sigma_target: float
+    z: float
+    transition_units: int
+    ro_target: float
+    z_target: float
+    units: dict
+    cascode_widths: list
+
+
+def choose(limits_path, work, pelgrom, full_scale=FULL_SCALE, log=print):
     limits = spec_limits(limits_path)
     current = unit_current(full_scale)
     low, high, transition_units = worst_transition()
@@ -218,33 +271,63 @@ def size(limits_path, work, pelgrom, amux_width=AMUX_WIDTH, full_scale=FULL_SCAL
     log(f"unit {current * 1e6:.3f} uA, worst step {low} to {high} ({transition_units} units), "
         f"z {z:.3f}, sigma target {sigma_target * 100:.3f} %")
 
-    # HEADROOM BUDGET AT SS
-    drain_ss = amux_drain_volts("ss", Path(work) / "amux_ss", amux_width=amux_width, full_scale=full_scale)
-    log(f"cascode drain at ss {drain_ss:.3f} V with AMUX W {amux_width} um")
-
     # UNIT
-    choices = choose_unit(pelgrom, sigma_target, current, Path(work))
+    units = choose_unit(pelgrom, sigma_target, current, Path(work))
 
     # CASCODE
     cascode_candidates = [(CASCODE_OVERDRIVE, length) for length in CASCODE_LENGTHS]
     cascode_widths = size_widths(cascode_candidates, current, "tt", Path(work) / "cascode_tt")
+    return Choice(current, sigma_target, z, transition_units, ro_inl, z_psrr, units, cascode_widths)
+
+
+def size(limits_path, work, pelgrom, amux_width=AMUX_WIDTH, switch_width=SWITCH_WIDTH_PER_UNIT,
+         full_scale=FULL_SCALE, log=print, choice=None, jobs=2):
+    """Largest unit overdrive, then shortest cascode, that fit the headroom at ss."""
+    if choice is None:
+        choice = choose(limits_path, work, pelgrom, full_scale, log)
+    current = choice.current
+    sigma_target, z, transition_units = choice.sigma_target, choice.z, choice.transition_units
+    ro_inl, z_psrr = choice.ro_target, choice.z_target
+
+    # HEADROOM BUDGET AT SS
+    # The budget is held at the lowest drain of any cell, its switch drawn in halves. That is the
+    # weight-1 cell, whose narrow halves need more gate drive than one wide device. The weight-8
+    # drain with the switch as one device is kept as a figure for the whole-stack test.
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        weight_8 = pool.submit(amux_drain_volts, "ss", Path(work) / "amux_ss", amux_width=amux_width,
+                               switch_width=switch_width, full_scale=full_scale)
+        cells = {name: pool.submit(cell_drain_volts, name, Path(work) / f"cells_{name}", amux_width=amux_width,
+                                   switch_width=switch_width, full_scale=full_scale)
+                 for name in ("tt", "ss", "ff")}
+        drain_ss = weight_8.result()
+        drains = {name: future.result() for name, future in cells.items()}
+    lowest_weight = min(drains["ss"], key=drains["ss"].get)
+    lowest = drains["ss"][lowest_weight]
+    log(f"cascode drain at ss {drain_ss:.3f} V with AMUX W {amux_width} um, switch {switch_width} um "
+        f"a unit; lowest cell drain {lowest:.3f} V at weight {lowest_weight}")
 
     for overdrive in UNIT_OVERDRIVES:
-        if overdrive not in choices:
+        if overdrive not in choice.units:
             continue
-        unit = choices[overdrive]
+        unit = choice.units[overdrive]
         node = unit["vdsat_ss"] + NODE_MARGIN
-        for width, length in zip(cascode_widths, CASCODE_LENGTHS):
-            folder = Path(work) / f"stack_{overdrive:.2f}_{length:.2f}"
-            unit_point, cascode_point, stack = devices.stack(
-                (unit["w"], unit["l"]), (width, length), current, node, drain_ss, "ss", folder)
-            headroom = drain_ss - unit_point.vdsat - cascode_point.vdsat
+
+        # Every length is tried, because a short cascode sized at tt can need more Vdsat at ss
+        # than the next longer one.
+        def one(cascode):
+            width, length = cascode
+            return devices.stack((unit["w"], unit["l"]), (width, length), current, node, lowest, "ss",
+                                 Path(work) / f"stack_{overdrive:.2f}_{length:.2f}")
+
+        with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+            stacks = list(pool.map(one, zip(choice.cascode_widths, CASCODE_LENGTHS)))
+        for (width, length), (unit_point, cascode_point, stack) in zip(
+                zip(choice.cascode_widths, CASCODE_LENGTHS), stacks):
+            headroom = lowest - unit_point.vdsat - cascode_point.vdsat
             log(f"  overdrive {overdrive:.2f}: unit {unit['w']}/{unit['l']}, cascode {width}/{length}, "
                 f"headroom {headroom * 1e3:.0f} mV, Ro {stack['ro_dc'] / 1e6:.2f} M, "
                 f"Z10M {stack['z_10meg'] / 1e6:.2f} M")
-            if not headroom_ok(headroom):
-                break
-            if impedance_ok(stack["ro_dc"], stack["z_10meg"], ro_inl, z_psrr):
+            if headroom_ok(headroom) and impedance_ok(stack["ro_dc"], stack["z_10meg"], ro_inl, z_psrr):
                 figures = {
                     "unit_current_ua": current * 1e6, "z": z, "transition_units": transition_units,
                     "sigma_unit_target": sigma_target, "sigma_unit": unit["sigma"],
@@ -253,7 +336,10 @@ def size(limits_path, work, pelgrom, amux_width=AMUX_WIDTH, full_scale=FULL_SCAL
                     "ro_target_ohm": ro_inl, "z10m_target_ohm": z_psrr,
                     "ss_cascode_drain_v": drain_ss, "ss_node_v": node,
                     "ss_unit_vdsat_v": unit_point.vdsat, "ss_cascode_vdsat_v": cascode_point.vdsat,
-                    "ss_headroom_v": headroom, "ss_ro_ohm": stack["ro_dc"], "ss_z10m_ohm": stack["z_10meg"],
+                    "ss_headroom_v": drain_ss - unit_point.vdsat - cascode_point.vdsat,
+                    "ss_lowest_drain_v": lowest, "ss_lowest_drain_weight": lowest_weight,
+                    "ss_headroom_min_v": headroom,
+                    "ss_ro_ohm": stack["ro_dc"], "ss_z10m_ohm": stack["z_10meg"],
                     "ss_vbn_v": stack["vbn"], "ss_vbc_v": stack["vbc"],
                 }
                 for name, point in unit["points"].items():
@@ -262,17 +348,21 @@ def size(limits_path, work, pelgrom, amux_width=AMUX_WIDTH, full_scale=FULL_SCAL
                     figures[f"{name}_sigma_unit"] = unit["sigmas"][name]
                 for name in ("tt", "ff"):
                     drain = amux_drain_volts(name, Path(work) / f"amux_{name}", amux_width=amux_width,
-                                             full_scale=full_scale)
+                                             switch_width=switch_width, full_scale=full_scale)
                     point = unit["points"][name]
                     unit_point, cascode_point, other = devices.stack(
                         (unit["w"], unit["l"]), (width, length), current, point.vdsat + NODE_MARGIN,
                         drain, name, Path(work) / f"stack_{name}")
                     figures[f"{name}_cascode_drain_v"] = drain
                     figures[f"{name}_headroom_v"] = drain - unit_point.vdsat - cascode_point.vdsat
+                    figures[f"{name}_headroom_min_v"] = (min(drains[name].values())
+                                                        - unit_point.vdsat - cascode_point.vdsat)
                     figures[f"{name}_node_v"] = point.vdsat + NODE_MARGIN
+                    figures[f"{name}_unit_vdsat_v"] = unit_point.vdsat
+                    figures[f"{name}_cascode_vdsat_v"] = cascode_point.vdsat
                     figures[f"{name}_vbn_v"] = other["vbn"]
                     figures[f"{name}_vbc_v"] = other["vbc"]
                     figures[f"{name}_ro_ohm"] = other["ro_dc"]
                     figures[f"{name}_z10m_ohm"] = other["z_10meg"]
-                return UnitSizes(unit["w"], unit["l"], overdrive, width, length, figures)
+                return UnitSizes(unit["w"], unit["l"], overdrive, width, length, switch_width, figures)
     raise SizingError("no unit and cascode meet sigma, headroom and impedance together at ss")
