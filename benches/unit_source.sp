@@ -5,9 +5,9 @@ unit source: output impedance at the cascode drain
 .param vnode=0.35
 
 * FORCE
-* The AMUX and switch leave the cascode drain about one volt below DVDD
-* (0.613 V at ss in the sizing run), so the drain follows the supply.
-Vd d 0 {vdd-1.0} ac 1
+* The AMUX and switch leave the cascode drain of the weight-1 cell, the lowest
+* of any cell, 1.03 V or less below DVDD (0.594 V at ss in the sizing run)
+Vd d 0 {vdd-1.03} ac 1
 Iref 0 vbn {iunit}
 Fservo vbn 0 Vd -1
 Cbn vbn 0 1e3

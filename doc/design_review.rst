@@ -95,8 +95,8 @@ Severity is taken from the failing case alone:
      - A switch pair drawn with its drivers puts DVDD devices beside the steering switches, on the analog side of the N-well ring. DRC, LVS and extraction pass, and a ring check that tests closure only passes.
      - high
      - switch_pair is the steering quad alone, and switch_driver is a primitive of its own in the DVDD strip. The guard-ring check also fails on a DVDD device on the analog side of the ring.
-     - The guard-ring check's own case with one driver moved inside the ring.
-     - open: not built yet (``kavit:cell:switch_pair``, ``kavit:cell:switch_driver``, ``kavit:cell:guard_ring``)
+     - So far, the drc, lvs and pex items of ``kavit_switch_pair_w1`` to ``_w8`` and ``kavit_switch_driver`` in ``signoff run signoff/kavit_dac.toml``: LVS matches each switch pair to a schematic of its two nfets alone, and the driver, with its pfets on DVDD, is a cell of its own. Still to come: the guard-ring check's own case with one driver moved inside the ring.
+     - partly covered: the cells are split, the ring check is open (``kavit:cell:guard_ring``)
 
 Probe of the image read-out
 ---------------------------

@@ -10,7 +10,8 @@ import klayout.lay as lay
 LAYER_PROPERTIES = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 
-def render(gds, png, width=800, height=1400):
+def render(gds, png, size=1200):
+    """Long side of the picture is `size` pixels, the short side follows the layout's aspect."""
     properties = Path(os.environ.get("PDK_ROOT", "")) / LAYER_PROPERTIES
     if not Path(gds).is_file():
         raise FileNotFoundError(f"no layout {gds}")
@@ -23,6 +24,11 @@ def render(gds, png, width=800, height=1400):
     view.load_layer_props(str(properties))
     view.max_hier()
     view.zoom_fit()
+    box = view.active_cellview().cell.dbbox()
+    if box.empty():
+        raise ValueError(f"{gds} has an empty top cell")
+    scale = size / max(box.width(), box.height())
+    width, height = (max(1, round(side * scale * 1.05)) for side in (box.width(), box.height()))
     view.save_image(str(png), width, height)
 
 

@@ -14,8 +14,8 @@ from kavit import spice
 # W and L in um. Every nfet and every pfet is one finger of its row's width; the inverter has two of each.
 SIZES = {
     "drv_l": 0.15,
-    "drv_n_w": 0.64,
-    "drv_p_w": 1.0,
+    "drv_n_w": 0.42,
+    "drv_p_w": 2.0,
 }
 
 ROOT = Path(__file__).resolve().parents[2]
