@@ -4,14 +4,14 @@ Each cell is drawn by its generator in `kavit/layout/`, takes its sizes from `ka
 
 | Cell | Contents | Outline | drc, lvs, pex |
 |---|---|---|---|
-| `kavit_unit_source` | unit source 3.8 / 2.5 um under a cascode 1.09 / 0.25 um, P+ tap ring to VSS | 4.34 x 7.62 um, 33.07 um2 | pass |
-| `kavit_switch_pair_w1` | two steering switches of 1.0 / 0.15 um as a cross-coupled quad, P+ tap ring to VSS | 3.50 x 4.99 um, 17.47 um2 | pass |
-| `kavit_switch_pair_w2` | the same with switches of 2.0 / 0.15 um | 3.50 x 4.99 um, 17.47 um2 | pass |
-| `kavit_switch_pair_w4` | the same with switches of 4.0 / 0.15 um | 5.00 x 4.99 um, 24.95 um2 | pass |
-| `kavit_switch_pair_w8` | the same with switches of 8.0 / 0.15 um | 8.44 x 4.99 um, 42.12 um2 | pass |
-| `kavit_switch_driver` | inverter and cross-coupled NAND2 pair from DVDD, N-well with an N+ tap to DVDD, P+ tap to VSS | 3.19 x 4.395 um, 14.02 um2 | pass |
+| `kavit_unit_source` | unit source 3.8 / 2.5 um under a cascode 1.695 / 0.35 um, P+ tap ring to VSS | 4.34 x 8.23 um, 35.72 um2 | pass |
+| `kavit_switch_pair_w1` | two steering switches of 1.25 / 0.15 um as a cross-coupled quad, P+ tap ring to VSS | 3.50 x 5.24 um, 18.34 um2 | pass |
+| `kavit_switch_pair_w2` | the same with switches of 2.5 / 0.15 um | 3.50 x 5.24 um, 18.34 um2 | pass |
+| `kavit_switch_pair_w4` | the same with switches of 5.0 / 0.15 um | 5.00 x 5.24 um, 26.20 um2 | pass |
+| `kavit_switch_pair_w8` | the same with switches of 10.0 / 0.15 um | 8.44 x 5.24 um, 44.23 um2 | pass |
+| `kavit_switch_driver` | inverter and cross-coupled NAND2 pair from DVDD, N-well with an N+ tap to DVDD, P+ tap to VSS | 3.19 x 5.175 um, 16.51 um2 | pass |
 
-The unit source's figures were taken from `signoff run signoff/kavit_dac.toml` on 2026-12-19, on the sizes of commit 8358457 (extracted wiring capacitance 3.19 fF). The switch-pair rows come from `signoff run signoff/kavit_dac.toml -v` on 2026-12-19, on commit f05f202. The driver's run is named in its section.
+Every figure in this table, and the extracted wiring capacitance quoted below, comes from `signoff run signoff/kavit_dac.toml -v` on commit 585e02b on 2026-12-19, on the sizes of that commit. Older runs that a section quotes are named where they appear.
 
 ## kavit_unit_source
 
@@ -24,17 +24,17 @@ The unit source's figures were taken from `signoff run signoff/kavit_dac.toml` o
 
 The unit sits at the bottom and the cascode above it, both centred on the cell's vertical axis. The node between them is an li1 bar. The VSS, VBN and VBC straps run to both side edges, so cells placed side by side join by abutment, and the tap ring keeps half the diffusion-to-tap spacing inside the outline so that abutted rings stay legal.
 
-The bench `benches/unit_source.sp` holds the cascode drain one volt below the supply, as the AMUX and switch leave it, servoes the unit gate to 15.873 uA and holds the node between the devices at 0.35 V, the ss value of the low-voltage bias. It prints the output resistance at 1 Hz and the impedance at 10 MHz, which rows of our own hold to the sizing targets. Run by `signoff sim signoff/kavit_dac.toml unit` on 2026-12-19, on the tree of commit 8f82af0 with this bench added, on the extracted netlist and on the schematic:
+The bench `benches/unit_source.sp` holds the cascode drain 1.03 V below the supply, at or below the drain that the AMUX and switch leave the weight-1 cell, which is the lowest of any cell (0.594 V at ss in the sizing run). It servoes the unit gate to 15.873 uA and holds the node between the devices at 0.35 V, the ss value of the low-voltage bias. It prints the output resistance at 1 Hz and the impedance at 10 MHz, which rows of our own hold to the sizing targets. Run by `signoff sim signoff/kavit_dac.toml unit`, with and without `--schematic`, on commit 585e02b on 2026-12-19:
 
 | Figure | Row | tt | ss | ff |
 |---|---|---|---|---|
-| Ro, extracted | unit_ro, at least 1.98 Mohm | 13.08 Mohm | 3.11 Mohm | 25.09 Mohm |
-| impedance at 10 MHz, extracted | unit_z10m, at least 2.51 Mohm | 9.09 Mohm | 2.92 Mohm | 12.68 Mohm |
-| impedance at 10 MHz, schematic | | 11.78 Mohm | 3.05 Mohm | 19.68 Mohm |
+| Ro, extracted | unit_ro, at least 1.98 Mohm | 16.55 Mohm | 2.94 Mohm | 37.30 Mohm |
+| impedance at 10 MHz, extracted | unit_z10m, at least 2.51 Mohm | 8.07 Mohm | 2.62 Mohm | 10.45 Mohm |
+| impedance at 10 MHz, schematic | | 12.50 Mohm | 2.82 Mohm | 19.23 Mohm |
 | unit gate VBN | | 0.849 V | 0.864 V | 0.839 V |
-| cascode gate VBC | | 1.283 V | 1.301 V | 1.279 V |
+| cascode gate VBC | | 1.226 V | 1.239 V | 1.226 V |
 
-The layout's own capacitance at the node between the devices takes 4 % off the 10 MHz impedance at ss and 23 % at tt, and the ss figure keeps 16 % above its row.
+The layout's own capacitance at the node between the devices takes 7 % off the 10 MHz impedance at ss and 35 % at tt. The ss figure keeps only 4 % above its row, so the cascode and this node's wiring must not grow.
 
 ![kavit_unit_source](kavit_unit_source.png)
 
@@ -42,7 +42,7 @@ The picture is generated by `python -m kavit.view build/gds/kavit_unit_source.gd
 
 ## kavit_switch_pair_w1, _w2, _w4 and _w8
 
-A switch pair holds the two steering switches of a cell of weight w and nothing else. Its driver is a primitive of its own in the DVDD strip. Each switch is an `nfet_01v8` of w x `switch_w_per_unit` at `switch_l` from `kavit/sizes.toml` (now w x 1.0 / 0.15 um), split into two halves of w fingers. Every finger is `switch_w_per_unit` / 2 wide, so the four weights have the same height and differ in width only.
+A switch pair holds the two steering switches of a cell of weight w and nothing else. Its driver is a primitive of its own in the DVDD strip. Each switch is an `nfet_01v8` of w x `switch_w_per_unit` at `switch_l` from `kavit/sizes.toml` (now w x 1.25 / 0.15 um), split into two halves of w fingers. Every finger is `switch_w_per_unit` / 2 wide, so the four weights have the same height and differ in width only.
 
 The halves sit in two rows around a shared source strip. In the top row the N half is on the left and the P half on the right. The bottom row is the top row mirrored, so the P halves sit top-right and bottom-left and the N halves top-left and bottom-right. The gate centroid of each switch falls on the centre of the quad, so a linear gradient in any direction moves both switches alike. Each row ends in one N and one P half, so the row ends also load both switches equally.
 
@@ -61,14 +61,14 @@ The labels sit on the middle rails. Only the VSS rails run to the side edges. Th
 
 | Weight | Fingers per switch | Outline | Extracted wiring |
 |---|---|---|---|
-| 1 | 2 | 3.50 x 4.99 um, 17.47 um2 | 4.87 fF |
-| 2 | 4 | 3.50 x 4.99 um, 17.47 um2 | 5.46 fF |
-| 4 | 8 | 5.00 x 4.99 um, 24.95 um2 | 7.70 fF |
-| 8 | 16 | 8.44 x 4.99 um, 42.12 um2 | 12.57 fF |
+| 1 | 2 | 3.50 x 5.24 um, 18.34 um2 | 4.93 fF |
+| 2 | 4 | 3.50 x 5.24 um, 18.34 um2 | 5.54 fF |
+| 4 | 8 | 5.00 x 5.24 um, 26.20 um2 | 7.80 fF |
+| 8 | 16 | 8.44 x 5.24 um, 44.23 um2 | 12.70 fF |
 
 Weights 1 and 2 have the same width because the met2 columns, not the fingers, set it. The drc, lvs and pex checks pass for all four cells in the run named under the first table. Magic finds the 4w fingers of each cell, and lvs matches them to the two devices of the schematic with W = w x `switch_w_per_unit` and nf = 2w.
 
-We took the couplings of the drains from the same run's extracted netlists, in fF:
+The couplings of the drains below were taken from the extracted netlists of `signoff run signoff/kavit_dac.toml -v` on commit f05f202 on 2026-12-19, with the earlier 1.0 um a unit, in fF. They were not taken again at 1.25 um.
 
 | Coupling | w1, DN | w1, DP | w8, DN | w8, DP |
 |---|---|---|---|---|
@@ -81,7 +81,7 @@ We took the couplings of the drains from the same run's extracted netlists, in f
 
 The met2 columns are the one part of the wiring that is not mirrored, since the columns of DN and DP sit at different distances from the centre, and the differences left come from them.
 
-The generator must work for any `switch_w_per_unit` on the 10 nm grid from 0.84 um up, because the switch is still to be sized from its settling. We ran it on commit f05f202 at 0.84, 2.5 and 4.0 um with L = 0.15 um, at 1.37 um with 0.18 um and at 3.99 um with 0.5 um, each in a copy of the tree whose `kavit/sizes.toml` held those values. `signoff run signoff/kavit_dac.toml --only drc,lvs,pex` passed for all four weights at every size, and the implant and NPC test of `tests/test_layout.py` passed on the same layouts. Below 0.84 um a finger is narrower than 0.42 um and the generator stops with an error, and so it does for a width off the 10 nm grid.
+The generator works for any `switch_w_per_unit` on the 10 nm grid from 0.84 um up. Besides the sized 1.25 um, we ran it on commit f05f202 at 0.84, 2.5 and 4.0 um with L = 0.15 um, at 1.37 um with 0.18 um and at 3.99 um with 0.5 um, each in a copy of the tree whose `kavit/sizes.toml` held those values. `signoff run signoff/kavit_dac.toml --only drc,lvs,pex` passed for all four weights at every size, and the implant and NPC test of `tests/test_layout.py` passed on the same layouts. Below 0.84 um a finger is narrower than 0.42 um and the generator stops with an error, and so it does for a width off the 10 nm grid.
 
 Some checks are our own. `tests/test_switch_pair.py` reads each cell back from its GDS at the file's sizes and at 2.5 / 0.18 um. It finds each gate's switch through the net that its poly reaches from the GP or GN label, and checks that both switches have their centroid exactly on the centre of the diffusion, that the two halves of a switch sit on opposite corners and hold equal area, and that each gate lies between CS and its own drain. `tests/test_layout.py` checks psd.7, npc.4 and licon.15, which signoff's deck leaves out. Antenna rules are not run.
 
@@ -89,7 +89,7 @@ The row ends have no dummy fingers. Both switches see the same ends, so this cos
 
 ![kavit_switch_pair_w8](kavit_switch_pair_w8.png)
 
-The picture is generated by `python -m kavit.view build/gds/kavit_switch_pair_w8.gds doc/kavit_switch_pair_w8.png`, on commit f05f202.
+The picture is generated by `python -m kavit.view build/gds/kavit_switch_pair_w8.gds doc/kavit_switch_pair_w8.png`, on commit 585e02b.
 
 ## kavit_switch_driver
 
@@ -104,10 +104,10 @@ In each NAND the two pfets are in parallel and the two nfets in series, with the
 
 | Device | W / L (um) | Key |
 |---|---|---|
-| every NAND nfet | 0.64 / 0.15 | `drv_n_w`, `drv_l` |
-| every NAND pfet | 1.0 / 0.15 | `drv_p_w`, `drv_l` |
-| inverter nfet | 2 x 0.64 / 0.15 | |
-| inverter pfet | 2 x 1.0 / 0.15 | |
+| every NAND nfet | 0.42 / 0.15 | `drv_n_w`, `drv_l` |
+| every NAND pfet | 2.0 / 0.15 | `drv_p_w`, `drv_l` |
+| inverter nfet | 2 x 0.42 / 0.15 | |
+| inverter pfet | 2 x 2.0 / 0.15 | |
 
 The sizes live in `kavit/sizing/driver.py` and reach `kavit/sizes.toml` through `python -m kavit.sizing`. Every pfet is the same width and every nfet the same width because each type sits on one unbroken diffusion.
 
@@ -130,48 +130,60 @@ Between the rows there are three levels of contacts and met1. GP joins its two s
 | DVDD | pfet sources, N-well and N+ tap | met1 rail along the top edge, edge to edge |
 | VSS | nfet sources and P+ tap | met1 rail along the bottom edge, edge to edge |
 
-The outline is 3.19 x 4.395 um. The rails, the N-well, the implants and the NPC band run to the side edges, and everything else keeps half its spacing inside them, so drivers placed side by side join their rails and wells (`test_cells_abut_side_by_side`). The N-well keeps its 0.18 um enclosure of the pfet row and the N+ tap inside the outline, because Magic checks the cell on its own. Abutment above and below is not checked yet.
+The outline is 3.19 x 5.175 um. The rails, the N-well, the implants and the NPC band run to the side edges, and everything else keeps half its spacing inside them, so drivers placed side by side join their rails and wells (`test_cells_abut_side_by_side`). The N-well keeps its 0.18 um enclosure of the pfet row and the N+ tap inside the outline, because Magic checks the cell on its own. Abutment above and below is not checked yet.
 
 The generator draws the rules that signoff's KLayout deck leaves out or that Magic rebuilds itself, and `tests/test_switch_driver.py` checks them on the drawn GDS at three sets of sizes: well enclosure and spacing of both diffusions and both taps, implant enclosure and the 0.13 um opposite-implant spacing, implant width and area, NPC against gates and around poly contacts, poly contacts 0.11 um from psdm, and gates 0.3 um from taps.
 
 ### Signoff
 
-`signoff run signoff/kavit_dac.toml --only drc,lvs,pex` passes drc, lvs and pex for the cell, with 14.02 um2 of area and 4.91 fF of extracted wiring capacitance. It was run on commit dcd209d on 2026-12-19. The same command also passed on that commit with the sizes file edited to three other sets (L, nfet W, pfet W of 0.18, 1.0, 2.0 um, of 0.15, 0.42, 0.42 um and of 0.15, 3.0, 4.0 um).
+`signoff run signoff/kavit_dac.toml -v` on commit 585e02b on 2026-12-19 passes drc, lvs and pex for the cell, with 16.51 um2 of area and 5.64 fF of extracted wiring capacitance. The generator was also run through `signoff run signoff/kavit_dac.toml --only drc,lvs,pex` on commit dcd209d with the sizes file edited to three other sets (L, nfet W, pfet W of 0.18, 1.0, 2.0 um, of 0.15, 0.42, 0.42 um and of 0.15, 3.0, 4.0 um), and all passed.
+
+### Sizing
+
+The driver is sized against the gate bound of the switch sizing: one weight-8 switch alone must carry eight unit currents with its source at the two Vdsat of unit and cascode and its drain at the full-scale line, which needs 1.384 V at ss (`ss_gate_min_v` in `kavit/sizes.toml`). The crossing is raised by strong pull-ups and weak pull-downs, since a falling output starts only once the rising one has turned on the feedback nfet. The first sizes, 0.64 um nfets and 1.0 um pfets, crossed at 1.35 V at ss in the `switch` bench (drains at the full-scale line, 10 um switch gates), below the bound. A throwaway ngspice deck of the driver's schematic netlist with the four widths edited in, a 10 um weight-8 pair, the drains at 0.681 V and eight unit currents from CS, run at ss on 2026-12-19 on the tree of commit 1290966 and not kept in the repository, gave:
+
+| nfet W | pfet W | least max(GP, GN) | lowest CS |
+|---|---|---|---|
+| 0.64 um | 1.0 um | 1.371 V | 0.483 V |
+| 0.42 um | 1.0 um | 1.449 V | 0.549 V |
+| 0.64 um | 2.0 um | 1.487 V | 0.566 V |
+| 0.42 um | 2.0 um | 1.540 V | 0.592 V |
+
+We took 0.42 um nfets and 2.0 um pfets, which keep one row of each type and the same layout. A 0.5 um length on the feedback nfets raised the crossing by another 48 to 115 mV in the same run, but needs a second length in the nfet row, and is not used.
 
 ### Crossing
 
-Each output drives the gate of a kit `nfet_01v8` of 8 x `switch_w_per_unit` by `switch_l`, with source and drain held at 0.6 V. D toggles at 125 MS/s with 100 ps edges (two rising and two falling edges), and the run prints the least value of max(GP, GN) after each kind of edge. The delay runs from D at half DVDD to the falling output at half DVDD. The bench that gates this comes later, so these figures gate nothing yet. With the cascode drain near 0.5 V at ss, one switch is clearly on while max(GP, GN) stays above roughly 1.1 to 1.2 V.
-
-The figures below come from `signoff extract signoff/kavit_dac.toml kavit_switch_driver` and then `python -m kavit.sizing.driver`, on commit dcd209d on 2026-12-19. The switch gates are 8 um (the sizes file's 1.0 um a unit) and 32 um (4 um a unit, the top of the range that the switch pair is being re-sized over).
+`python -m kavit.sizing.driver` drives each output into the gate of a kit `nfet_01v8` of 8 x `switch_w_per_unit` by `switch_l`, with source and drain held at 0.6 V. D toggles at 125 MS/s with 100 ps edges (two rising and two falling edges), and the run prints the least value of max(GP, GN) after each kind of edge. The delay runs from D at half DVDD to the falling output at half DVDD. The figures below come from `signoff extract signoff/kavit_dac.toml kavit_switch_driver` and then `python -m kavit.sizing.driver`, on commit 585e02b on 2026-12-19. The switch gates are 10 um (1.25 um a unit) and 32 um (4 um a unit, the top of the width search).
 
 | Corner | Switch gate W | Least max(GP, GN), D rises | D falls | Delay |
 |---|---|---|---|---|
-| tt | 8 um | 1.518 V | 1.522 V | 251 ps |
-| ss | 8 um | 1.416 V | 1.421 V | 349 ps |
-| ff | 8 um | 1.574 V | 1.571 V | 193 ps |
-| tt | 32 um | 1.499 V | 1.501 V | 606 ps |
-| ss | 32 um | 1.395 V | 1.397 V | 830 ps |
-| ff | 32 um | 1.557 V | 1.558 V | 481 ps |
+| tt | 10 um | 1.672 V | 1.685 V | 310 ps |
+| ss | 10 um | 1.543 V | 1.554 V | 471 ps |
+| ff | 10 um | 1.788 V | 1.792 V | 220 ps |
+| tt | 32 um | 1.645 V | 1.648 V | 632 ps |
+| ss | 32 um | 1.518 V | 1.523 V | 948 ps |
+| ff | 32 um | 1.753 V | 1.757 V | 459 ps |
 
-The crossing sits about 0.2 V above the bound at ss even with 32 um gates. The extracted netlist holds wiring capacitance only, at the extractor's nominal values, so the high-R and high-C ss corner of the specification is not applied to it.
-
-The nfet width was chosen on the schematic. The same command with `--netlist` on the xschem netlist, on commit dcd209d on 2026-12-19, gave these ss figures with `drv_n_w` edited before each netlisting (pfets 1.0 um):
-
-| drv_n_w | ss, 8 um: least max(GP, GN) | delay | ss, 32 um: least max(GP, GN) | delay |
-|---|---|---|---|---|
-| 0.42 um | 1.470 V | 363 ps | 1.448 V | 1019 ps |
-| 0.64 um | 1.416 V | 290 ps | 1.393 V | 771 ps |
-| 0.84 um | 1.378 V | 261 ps | 1.358 V | 672 ps |
-| 1.0 um | 1.354 V | 250 ps | 1.335 V | 627 ps |
-
-We took 0.64 um, which takes a fifth off the minimum device's delay for 50 mV of crossing. With 32 um gates the delay stays at 0.83 ns on the extracted cell, inside the 2 ns that a sub-DAC has to settle. Wider nfets buy little more speed. The layout's own capacitance adds about 60 ps of delay at ss with 8 um gates and leaves the crossing unchanged.
+The delay at ss is inside the 2 ns that a sub-DAC has to settle on the dump load. The extracted netlist holds wiring capacitance only, at the extractor's nominal values, so the high-R and high-C ss corner of the specification is not applied to it.
 
 ### Open points
 
-- The run is not part of `make test` or of signoff, and no row holds the crossing or the delay yet.
-- The load of D (gate width 4.92 um, including the two-finger inverter) has not been measured against what the serializer can drive.
+- The load of D (gate width 7.26 um, including the two-finger inverter) has not been measured against what the serializer can drive.
 - The inverter has two fingers only because the rows are unbroken. It is larger than DBAR needs.
 
 ![kavit_switch_driver](kavit_switch_driver.png)
 
 The picture is generated by `python -m kavit.view build/gds/kavit_switch_driver.gds doc/kavit_switch_driver.png`.
+
+## Switch bench
+
+The `switch` bench (`benches/switch.sp`) drives the extracted weight-8 pair from the extracted driver, with the data toggling at 125 MS/s with 100 ps edges and eight unit currents drawn from CS by an ideal current source, a bench element. Both drains sit 0.94 V below DVDD, where the AMUX holds a sub-DAC line at full scale (0.681 V at ss in the sizing run). The bench prints `gate_cross_v`, the lowest max(GP, GN) after the first edge, and `cs_min_v`, the lowest common source. The row `switch_gate_cross` holds the crossing at 1.39 V or more, the ss gate bound of the switch sizing rounded up, at tt, ss and ff.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| gate_cross_v, extracted | 1.675 V | 1.545 V | 1.780 V |
+| gate_cross_v, schematic | 1.658 V | 1.537 V | 1.761 V |
+| cs_min_v, extracted | 0.735 V | 0.578 V | 0.859 V |
+| lowest drain that keeps unit and cascode saturated | 0.404 V | 0.484 V | 0.317 V |
+
+The figures come from `signoff run signoff/kavit_dac.toml -v` and `signoff sim signoff/kavit_dac.toml switch --schematic` on commit 585e02b on 2026-12-19. The row is met with 155 mV to spare at ss. The common source stays above the two Vdsat of unit and cascode at every corner, so the cell's current does not dip while the switches cross. The ideal current source at CS leaves out the cascode's own capacitance and any recovery of the unit.

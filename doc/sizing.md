@@ -48,7 +48,7 @@ The cascode was sized for 0.15 V of overdrive at tt, and the shortest length who
 | unit gate VBN | 0.851 V | 0.864 V | 0.842 V |
 | cascode gate VBC | 1.171 V | 1.239 V | 1.106 V |
 
-The 1.09 / 0.25 um cascode of the earlier notes keeps 103 mV of headroom at the lowest drain, but its impedance there is 2.33 Mohm at 10 MHz, short of 2.51 Mohm, so the length went up to 0.35 um. The cell figures in `doc/cells.md` are of the 1.09 / 0.25 um cascode.
+The 1.09 / 0.25 um cascode of the earlier notes keeps 103 mV of headroom at the lowest drain, but its impedance there is 2.33 Mohm at 10 MHz, short of 2.51 Mohm, so the length went up to 0.35 um. The cell figures in `doc/cells.md` are of the 1.695 / 0.35 um cascode, on commit 585e02b.
 
 ## Headroom at ss
 
