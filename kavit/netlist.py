@@ -33,6 +33,14 @@ def check(text, source):
         raise NetlistError(f"{source}: an attribute was not evaluated; see the netlist for tcleval text")
 
 
+def check_source(text, source):
+    """xschem drops every attribute after an unescaped brace in a quoted value and falls back to the symbol's defaults."""
+    for match in re.finditer(r'(\w+)="((?:[^"\\]|\\.)*)"', text):
+        if re.search(r"(?<!\\)[{}]", match.group(2)):
+            raise NetlistError(f"{source}: {match.group(1)} holds an unescaped brace, write \\{{ and \\}}: "
+                               f"{match.group(0)}")
+
+
 def netlist(schematic, output):
     schematic = Path(schematic).resolve()
     output = Path(output)
@@ -41,6 +49,7 @@ def netlist(schematic, output):
         raise NetlistError("xschem is not on PATH")
     if not schematic.is_file():
         raise NetlistError(f"no schematic {schematic}")
+    check_source(schematic.read_text(), schematic.name)
 
     # xschem writes no netlist when $HOME has no .xschem folder
     (Path.home() / ".xschem").mkdir(exist_ok=True)

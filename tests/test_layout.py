@@ -151,3 +151,12 @@ def test_sizes_file_without_a_key_fails(tmp_path):
     partial.write_text("unit_w = 3.8\nunit_l = 2.5\n")
     with pytest.raises(ValueError, match="has no unit_nf"):
         unit_source.read_sizes(partial)
+
+
+def test_unescaped_brace_in_a_schematic_fails(tmp_path):
+    """xschem itself writes W=1 nf=1 for this schematic and exits 0."""
+    from kavit.netlist import NetlistError
+    case = ROOT / "tests" / "cases" / "kavit_switch_pair_brace.sch"
+    with pytest.raises(NetlistError, match="unescaped brace"):
+        netlist(case, tmp_path / "brace.spice")
+    assert not (tmp_path / "brace.spice").exists()
