@@ -1,4 +1,6 @@
 import math
+import tomllib
+from pathlib import Path
 
 import klayout.db as db
 
@@ -6,6 +8,17 @@ from kavit import pdk
 
 D = pdk.to_dbu
 GRID = D(pdk.GRID)
+SIZES = Path(__file__).resolve().parents[1] / "sizes.toml"
+
+
+def read_sizes(keys, path=SIZES):
+    """The named keys of the sizes file written by python -m kavit.sizing."""
+    with open(path, "rb") as file:
+        sizes = tomllib.load(file)
+    missing = [key for key in keys if key not in sizes]
+    if missing:
+        raise ValueError(f"{path} has no {', '.join(missing)}")
+    return {key: sizes[key] for key in keys}
 
 
 def snap_down(value):

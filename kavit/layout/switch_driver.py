@@ -1,14 +1,14 @@
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
 
 from kavit import pdk
+from kavit.layout import device
 from kavit.layout.device import D, DIFF_TAP_SPACE, GRID, IMPLANT_SPLIT, TAP_WIDTH, Row, Shapes, edges, length_for_area, met1_pad, snap_up, tap_row
 
 NAME = "kavit_switch_driver"
 PORTS = ("D", "GP", "GN", "DVDD", "VSS")
-SIZES = Path(__file__).resolve().parents[1] / "sizes.toml"
+SIZES = device.SIZES
 KEYS = ("drv_l", "drv_n_w", "drv_p_w")
 
 # Gate k lies between strips k and k + 1 in both rows
@@ -18,12 +18,7 @@ PFET_STRIPS = ("DVDD", "GP", "DVDD", "DBAR", "DVDD", "GN", "DVDD")
 
 
 def read_sizes(path=SIZES):
-    with open(path, "rb") as file:
-        sizes = tomllib.load(file)
-    missing = [key for key in KEYS if key not in sizes]
-    if missing:
-        raise ValueError(f"{path} has no {', '.join(missing)}")
-    return {key: sizes[key] for key in KEYS}
+    return device.read_sizes(KEYS, path)
 
 
 def half_space(rule):

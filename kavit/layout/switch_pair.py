@@ -1,14 +1,14 @@
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
 
 from kavit import pdk
+from kavit.layout import device
 from kavit.layout.device import D, DIFF_TAP_SPACE, IMPLANT_SPLIT, TAP_WIDTH, Shapes, check_size, edges, length_for_area, nsdm_inside, row, snap_up, tap_ring
 
 WEIGHTS = (1, 2, 4, 8)
 PORTS = ("CS", "DP", "DN", "GP", "GN", "VSS")
-SIZES = Path(__file__).resolve().parents[1] / "sizes.toml"
+SIZES = device.SIZES
 KEYS = ("switch_w_per_unit", "switch_l")
 
 
@@ -23,12 +23,7 @@ def check_weight(weight):
 
 
 def read_sizes(path=SIZES):
-    with open(path, "rb") as file:
-        sizes = tomllib.load(file)
-    missing = [key for key in KEYS if key not in sizes]
-    if missing:
-        raise ValueError(f"{path} has no {', '.join(missing)}")
-    return {key: sizes[key] for key in KEYS}
+    return device.read_sizes(KEYS, path)
 
 
 class Quad:

@@ -1,24 +1,19 @@
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
 
 from kavit import pdk
+from kavit.layout import device
 from kavit.layout.device import D, DIFF_TAP_SPACE, IMPLANT_SPLIT, TAP_WIDTH, Nfet, Shapes, edges, met1_pad, nsdm_inside, snap_up, tap_ring, tap_ring_rows
 
 NAME = "kavit_unit_source"
 PORTS = ("D", "VBN", "VBC", "VSS")
-SIZES = Path(__file__).resolve().parents[1] / "sizes.toml"
+SIZES = device.SIZES
 KEYS = ("unit_w", "unit_l", "unit_nf", "cas_w", "cas_l", "cas_nf")
 
 
 def read_sizes(path=SIZES):
-    with open(path, "rb") as file:
-        sizes = tomllib.load(file)
-    missing = [key for key in KEYS if key not in sizes]
-    if missing:
-        raise ValueError(f"{path} has no {', '.join(missing)}")
-    return {key: sizes[key] for key in KEYS}
+    return device.read_sizes(KEYS, path)
 
 
 def draw(layout, sizes=None):
