@@ -2,12 +2,12 @@ unit source: output impedance at the cascode drain
 
 * PARAMETERS
 .param iunit={1m/63}
-.param vnode=0.35
+.param vnode=0.39
 
 * FORCE
 * The AMUX and switch leave the cascode drain of the weight-1 cell, the lowest
-* of any cell, 1.03 V or less below DVDD (0.594 V at ss in the sizing run)
-Vd d 0 {vdd-1.03} ac 1
+* of any cell, 0.98 V or less below DVDD (0.647 V at ss in the sizing run)
+Vd d 0 {vdd-0.98} ac 1
 Iref 0 vbn {iunit}
 Fservo vbn 0 Vd -1
 Cbn vbn 0 1e3

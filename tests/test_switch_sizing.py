@@ -145,6 +145,13 @@ def test_a_width_just_short_of_headroom_is_passed_over_in_either_order():
     assert switch.pick([slow, fast]) is slow
 
 
+def test_a_width_short_of_impedance_is_passed_over_in_either_order():
+    fast = switch.Candidate(1.0, {"tt": 30e-12, "ss": 30e-12}, 0.15, impedance=False)
+    slow = _candidate(2.0, 40e-12, 40e-12)
+    assert switch.pick([fast, slow]) is slow
+    assert switch.pick([slow, fast]) is slow
+
+
 def test_no_width_with_headroom_fails():
     with pytest.raises(unit.SizingError, match="headroom"):
         switch.pick([_candidate(1.0, 30e-12, 30e-12, headroom=0.05)])
@@ -205,11 +212,10 @@ def test_node_resistance_and_capacitance_match_an_ac_run(tmp_path, node, held):
 
 def test_gate_bound_carries_eight_units(tmp_path):
     """A weight-8 switch at ss_gate_min_v, source at the two Vdsat, drain on the line."""
-    width = 8 * SIZES["switch_w_per_unit"]
     source = SIZES["ss_unit_vdsat_v"] + SIZES["ss_cascode_vdsat_v"]
     lines = devices.header("gate bound of the weight-8 switch", "ss")
     lines += [f"Vd d 0 {SIZES['ss_switch_line_v']}", f"Vg g 0 {SIZES['ss_gate_min_v']}", f"Vs s 0 {source}",
-              f"X1 d g s 0 {spice.NFET} {unit.switch_geometry(width, SIZES['switch_l'])}",
+              f"X1 d g s 0 {spice.NFET} {unit.switch_geometry(SIZES['switch_w_per_unit'], 8, SIZES['switch_l'])}",
               ".control", "set num_threads=1", "op", "let id = i(vs)", "print id", ".endc", ".end"]
     figures = spice.run("\n".join(lines) + "\n", tmp_path, expect=("id",))
     assert figures["id"] == pytest.approx(8 * SIZES["unit_current_ua"] * 1e-6, rel=0.02)
@@ -219,7 +225,7 @@ def test_lowest_cell_headroom_matches_an_operating_point_of_the_whole_stack(tmp_
     """The cell of least drain, its switch in halves, with load, AMUX, cascode and units at ss."""
     weight = int(SIZES["ss_lowest_drain_weight"])
     current = SIZES["unit_current_ua"] * 1e-6
-    switch_geometry = unit.switch_geometry(SIZES["switch_w_per_unit"] * weight, SIZES["switch_l"])
+    switch_geometry = unit.switch_geometry(SIZES["switch_w_per_unit"], weight, SIZES["switch_l"])
     lines = devices.header("lowest cell at ss", "ss")
     lines += ["Vavdd avdd 0 {vdd}", "Vdvdd dvdd 0 {vdd}",
               f"Vbn vbn 0 {SIZES['ss_vbn_v']}", f"Vbc vbc 0 {SIZES['ss_vbc_v']}",

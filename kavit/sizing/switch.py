@@ -168,7 +168,7 @@ def cell_lines(tag, weight, width, sizes, amux_width=unit.AMUX_WIDTH, full_scale
     weight = check_weight(weight)
     current = unit.unit_current(full_scale)
     amux = devices.geometry(amux_width, unit.AMUX_LENGTH)
-    switch = unit.switch_geometry(weight * width, unit.SWITCH_LENGTH)
+    switch = unit.switch_geometry(width, weight, unit.SWITCH_LENGTH)
     return [f"Rload{tag} avdd out{tag} {unit.LOAD}",
             f"Rdump{tag} avdd dump{tag} {unit.LOAD}",
             f"Xamux{tag} out{tag} dvdd line{tag} 0 {spice.NFET} {amux}",
@@ -186,7 +186,7 @@ def cell_lines(tag, weight, width, sizes, amux_width=unit.AMUX_WIDTH, full_scale
 def bound_lines(tag, width, source_volts, line_tag, full_scale=unit.FULL_SCALE):
     """A weight-8 switch whose gate is servoed to carry eight units, source held, drain on the line."""
     current = unit.unit_current(full_scale)
-    switch = unit.switch_geometry(8 * width, unit.SWITCH_LENGTH)
+    switch = unit.switch_geometry(width, 8, unit.SWITCH_LENGTH)
     return [f"Ebound{tag} drain{tag} 0 line{line_tag} 0 1",
             f"Xbound{tag} drain{tag} gate{tag} source{tag} 0 {spice.NFET} {switch}",
             f"Vbound{tag} source{tag} 0 {source_volts}",
@@ -245,6 +245,7 @@ class Candidate:
     taus: dict                  # s, worst weight at each corner
     headroom: float             # V at ss, lowest cell
     details: dict = field(default_factory=dict)
+    impedance: bool = True      # the unit and cascode still meet Ro and the 10 MHz impedance at ss
 
     @property
     def corner(self):
@@ -294,14 +295,17 @@ def evaluate(figures, index, corner, sizes, full_scale=unit.FULL_SCALE):
     lowest = min(headrooms, key=headrooms.get)
     return {"tau": taus[worst], "weight": worst, "line": line, "source": sources[worst],
             "line_volts": figures[f"c{index}w8_vline"], "headroom": headrooms[lowest],
+            "drain": figures[f"c{index}w{lowest}_vcs"],
             "headroom_weight": lowest, "gate": figures[f"c{index}_gate"]}
 
 
 def pick(candidates, target=TARGET_LSB):
-    """The width of least worst-corner error among those that keep the headroom at ss."""
-    passing = [candidate for candidate in candidates if unit.headroom_ok(candidate.headroom)]
+    """The width of least worst-corner error among those that keep the headroom and the impedance at ss."""
+    passing = [candidate for candidate in candidates
+               if unit.headroom_ok(candidate.headroom) and candidate.impedance]
     if not passing:
-        raise SizingError(f"no switch width keeps {unit.HEADROOM_MIN * 1e3:.0f} mV of headroom at ss")
+        raise SizingError(f"no switch width keeps {unit.HEADROOM_MIN * 1e3:.0f} mV of headroom "
+                          f"and the impedance targets at ss")
     best = min(passing, key=lambda candidate: (candidate.error, candidate.width))
     if not error_ok(best.error, target):
         raise SizingError(f"no switch width settles a {STEP_LSB} LSB step to {target} LSB in Ts/2: "
@@ -319,11 +323,24 @@ def search(sizes, work, widths=CANDIDATES, amux_width=unit.AMUX_WIDTH, jobs=2, f
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         figures = dict(pool.map(one, CORNERS))
+    details = [{corner: evaluate(figures[corner], index, corner, sizes, full_scale) for corner in CORNERS}
+               for index in range(len(widths))]
+
+    # A narrower switch lowers the drain, and the stack must still meet both impedance targets there
+    def stack(index):
+        return devices.stack((sizes.unit_w, sizes.unit_l), (sizes.cascode_w, sizes.cascode_l),
+                             unit.unit_current(full_scale), sizes.figures["ss_node_v"],
+                             details[index]["ss"]["drain"], "ss", Path(work) / f"switch_stack_{index}")[2]
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        stacks = list(pool.map(stack, range(len(widths))))
     candidates = []
     for index, width in enumerate(widths):
-        details = {corner: evaluate(figures[corner], index, corner, sizes, full_scale) for corner in CORNERS}
-        candidates.append(Candidate(width, {corner: details[corner]["tau"] for corner in CORNERS},
-                                    details["ss"]["headroom"], details))
+        impedance = unit.impedance_ok(stacks[index]["ro_dc"], stacks[index]["z_10meg"],
+                                      sizes.figures["ro_target_ohm"],
+                                      sizes.figures["z10m_target_ohm"] * (1 + unit.LAYOUT_Z_MARGIN))
+        candidates.append(Candidate(width, {corner: details[index][corner]["tau"] for corner in CORNERS},
+                                    details[index]["ss"]["headroom"], details[index], impedance))
     return candidates
 
 
@@ -361,7 +378,10 @@ class SwitchSizes:
 def size(limits_path, work, pelgrom, amux_width=unit.AMUX_WIDTH, jobs=2, log=print):
     """Unit, cascode and switch together, until the switch width the headroom used is the one chosen."""
     choice = unit.choose(limits_path, work, pelgrom, log=log)
-    width = unit.SWITCH_WIDTH_PER_UNIT
+
+    # The first pass takes the widest switch, which leaves the most headroom, so the unit is the
+    # smallest that any switch allows. The search then picks the switch within what that unit leaves.
+    width = max(CANDIDATES)
     for index in range(PASSES):
         folder = Path(work) / f"pass_{index}"
         sizes = unit.size(limits_path, folder, pelgrom, amux_width=amux_width, switch_width=width,
@@ -370,7 +390,8 @@ def size(limits_path, work, pelgrom, amux_width=unit.AMUX_WIDTH, jobs=2, log=pri
         for candidate in candidates:
             log(f"  switch {candidate.width:.2f} um: tau {candidate.tau * 1e12:.1f} ps at {candidate.corner}, "
                 f"error {candidate.error:.3g} LSB, headroom {candidate.headroom * 1e3:.0f} mV "
-                f"at weight {candidate.details['ss']['headroom_weight']}")
+                f"at weight {candidate.details['ss']['headroom_weight']}"
+                f"{'' if candidate.impedance else ', impedance short'}")
         best = pick(candidates)
         log(f"pass {index}: unit {sizes.unit_w}/{sizes.unit_l}, cascode {sizes.cascode_w}/{sizes.cascode_l} "
             f"with the switch at {width} um; search picks {best.width} um")

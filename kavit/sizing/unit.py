@@ -21,6 +21,9 @@ CONFIDENCE = 0.99           # chance that the worst of them passes
 DNL_RANDOM_SHARE = 0.8      # the rest is left to gradients and output impedance
 INL_IMPEDANCE_LSB = 0.1     # INL given to finite output impedance
 PSRR_MARGIN_DB = 6.0
+# The drawn cell's own capacitance under the cascode took 7 to 9 % off the 10 MHz impedance at ss after
+# extraction, which the sizing stack does not hold, so the stack must clear the target by more
+LAYOUT_Z_MARGIN = 0.10
 HEADROOM_MIN = 0.100        # V above the two Vdsat at the cascode drain
 NODE_MARGIN = 0.050         # V, unit drain above its Vdsat under the low-voltage bias
 
@@ -33,11 +36,11 @@ WIDTH_PASSES = 4
 # AMUX and steering switch, inputs to the headroom budget
 AMUX_WIDTH = 40.0
 AMUX_LENGTH = 0.15
-SWITCH_WIDTH_PER_UNIT = 1.0          # um, first pass only; the switch search replaces it
+SWITCH_WIDTH_PER_UNIT = 1.0          # um, default of the headroom functions; the sizing passes its own
 SWITCH_LENGTH = 0.15
 HEADROOM_WEIGHT = 8
 CELL_WEIGHTS = (1, 2, 4, 8)
-SWITCH_HALVES = 2                    # the quad draws each switch as two halves
+SWITCH_HALVES = 2                    # fingers a unit: the quad draws each unit of a switch as two half-width fingers
 
 
 class SizingError(RuntimeError):
@@ -146,20 +149,21 @@ def size_widths(candidates, current, corner, folder, drain_volts=0.5):
     return [snap(width) for width in widths]
 
 
-def switch_geometry(width, length):
-    """A switch of total width `width` as the quad's two halves.
+def switch_geometry(width_per_unit, weight, length):
+    """A switch of `weight` units as the quad draws it: 2 x weight fingers of half a unit's width each.
 
-    The halves are two devices (m) and not two fingers (nf): ngspice picks the kit's model bin
-    from the total width but evaluates it at the finger's width, which at ff and -40 C gives a
-    negative mobility for some widths and elsewhere lands outside the bin.
+    The fingers are separate devices (m) and not fingers of one device (nf): ngspice picks the kit's
+    model bin from the total width but evaluates it at the finger's width, which at ff and -40 C
+    gives a negative mobility for some widths and elsewhere lands outside the bin. Magic extracts
+    each finger of the drawn quad as a device of its own, as m does here.
     """
-    return f"{devices.geometry(width / SWITCH_HALVES, length)} m={SWITCH_HALVES}"
+    return f"{devices.geometry(width_per_unit / SWITCH_HALVES, length)} m={SWITCH_HALVES * weight}"
 
 
 def drain_lines(tag, weight, halves, amux_width, amux_length, switch_width, switch_length, full_scale):
     current = unit_current(full_scale)
     if halves:
-        switch = switch_geometry(switch_width * weight, switch_length)
+        switch = switch_geometry(switch_width, weight, switch_length)
     else:
         switch = devices.geometry(switch_width * weight, switch_length)
     return [f"Rload{tag} avdd out{tag} {LOAD}",
@@ -327,7 +331,8 @@ def size(limits_path, work, pelgrom, amux_width=AMUX_WIDTH, switch_width=SWITCH_
             log(f"  overdrive {overdrive:.2f}: unit {unit['w']}/{unit['l']}, cascode {width}/{length}, "
                 f"headroom {headroom * 1e3:.0f} mV, Ro {stack['ro_dc'] / 1e6:.2f} M, "
                 f"Z10M {stack['z_10meg'] / 1e6:.2f} M")
-            if headroom_ok(headroom) and impedance_ok(stack["ro_dc"], stack["z_10meg"], ro_inl, z_psrr):
+            if headroom_ok(headroom) and impedance_ok(stack["ro_dc"], stack["z_10meg"], ro_inl,
+                                                     z_psrr * (1 + LAYOUT_Z_MARGIN)):
                 figures = {
                     "unit_current_ua": current * 1e6, "z": z, "transition_units": transition_units,
                     "sigma_unit_target": sigma_target, "sigma_unit": unit["sigma"],
