@@ -1,7 +1,7 @@
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 BUILD := build
-CELLS := kavit_unit_source kavit_switch_pair_w1 kavit_switch_pair_w2 kavit_switch_pair_w4 kavit_switch_pair_w8 kavit_switch_driver
+CELLS := kavit_unit_source kavit_switch_pair_w1 kavit_switch_pair_w2 kavit_switch_pair_w4 kavit_switch_pair_w8 kavit_switch_driver kavit_unit_array
 SIZES := kavit/sizes.toml
 XSCHEMRC := xschem/xschemrc
 
@@ -26,12 +26,14 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 # LAYOUTS
-$(BUILD)/gds/%.gds: $(VENV)/installed $(SIZES) $(wildcard kavit/*.py kavit/layout/*.py)
+$(BUILD)/gds/%.gds: $(VENV)/installed $(SIZES) $(wildcard kavit/*.py kavit/layout/*.py kavit/check/*.py)
 	$(PYTHON) -m kavit.layout $* $@
 
 # LVS NETLISTS
 $(BUILD)/netlist/%.spice: $(VENV)/installed xschem/%.sch $(SIZES) $(XSCHEMRC)
 	$(PYTHON) -m kavit.netlist xschem/$*.sch $@
+
+$(BUILD)/netlist/kavit_unit_array.spice: xschem/kavit_unit_source.sch xschem/kavit_unit_source.sym
 
 # TESTS
 unit: build

@@ -1,3 +1,3 @@
-from kavit.layout import switch_driver, switch_pair, unit_source
+from kavit.layout import switch_driver, switch_pair, unit_array, unit_source
 
-CELLS = {unit_source.NAME: unit_source, **switch_pair.CELLS, switch_driver.NAME: switch_driver}
+CELLS = {unit_source.NAME: unit_source, **switch_pair.CELLS, switch_driver.NAME: switch_driver, unit_array.NAME: unit_array}

@@ -12,6 +12,7 @@ def write_sizes(path, sizes, model, pair, amux_width=unit.AMUX_WIDTH):
     values = {
         "unit_w": sizes.unit_w, "unit_l": sizes.unit_l, "unit_nf": 1,
         "cas_w": sizes.cascode_w, "cas_l": sizes.cascode_l, "cas_nf": 1,
+        "ref_units": unit.REF_UNITS,
         "amux_w": amux_width, "amux_l": unit.AMUX_LENGTH,
         "switch_w_per_unit": pair.width, "switch_l": pair.length,
         **driver.SIZES,

@@ -38,6 +38,7 @@ SWITCH_LENGTH = 0.15
 HEADROOM_WEIGHT = 8
 CELL_WEIGHTS = (1, 2, 4, 8)
 SWITCH_HALVES = 2                    # the quad draws each switch as two halves
+REF_UNITS = 2                        # unit devices of the mirror's reference branch, inside the array
 
 
 class SizingError(RuntimeError):
