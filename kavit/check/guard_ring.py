@@ -311,7 +311,7 @@ def loop(result, name, obstacles, region):
         return None
     state = closure(obstacles, region, 0)
     if state.closed:
-        result.add(True, f"{name}: closed, widest gap 0.000 um (limit {GAP_LIMIT:.3f} um)")
+        result.add(True, f"{name}: closed, no gap (limit {GAP_LIMIT:.3f} um)")
         return state
     if region:
         gap = widest_gap(obstacles, region)
