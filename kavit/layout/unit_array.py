@@ -4,7 +4,7 @@ import klayout.db as db
 
 from kavit import pdk
 from kavit.check import arrangement as rules
-from kavit.layout import device, unit_source
+from kavit.layout import device, guard_ring, unit_source
 from kavit.layout.device import D, Shapes, edges, length_for_area, snap_down, snap_up
 
 NAME = "kavit_unit_array"
@@ -325,16 +325,28 @@ def draw(layout, sizes=None, arrangement=ARRANGEMENT):
         bus_bottom, bus_top = plan.bus(group)
         shapes.add(pdk.MET3, left - grow, bus_bottom, right + grow, bus_top)
 
-    # PORT LABELS: drains at their bus side, bias tracks at the bottom, VSS on the first bridge
-    end = TRACK // 2
-    for group, x in ports.items():
-        shapes.label(pdk.MET2_LABEL, group, x, plan.bottom + end if group in plan.below else plan.top - end)
-    for index, name in enumerate(("VBN", "VBC")):
-        shapes.label(pdk.MET2_LABEL, name, plan.bias_x(index), plan.bottom + end)
+    # GUARD RING
+    # The ring is a VSS piece of its own. A metal tie to the rails would join it to the dummies'
+    # D, VBN and VBC labels, which the guard-ring check reads as other nets on the ring.
+    outline = guard_ring.ring(shapes, plan.outline, "ptap", "VSS").outer
     low, high = plan.vss_bridge(0)
     shapes.label(pdk.MET1_LABEL, "VSS", plan.x(0) + width + plan.channel // 2, (low + high) // 2)
 
-    shapes.add(pdk.BOUNDARY, *edges(plan.outline))
+    # PORTS: drain tracks out over the ring at their bus side, bias tracks at the bottom
+    end = TRACK // 2
+    for group, x in ports.items():
+        if group in plan.below:
+            shapes.add(pdk.MET2, x - end, outline.bottom, x + end, plan.bottom)
+            shapes.label(pdk.MET2_LABEL, group, x, outline.bottom + end)
+        else:
+            shapes.add(pdk.MET2, x - end, plan.top, x + end, outline.top)
+            shapes.label(pdk.MET2_LABEL, group, x, outline.top - end)
+    for index, name in enumerate(("VBN", "VBC")):
+        x = plan.bias_x(index)
+        shapes.add(pdk.MET2, x - end, outline.bottom, x + end, plan.bottom)
+        shapes.label(pdk.MET2_LABEL, name, x, outline.bottom + end)
+
+    shapes.add(pdk.BOUNDARY, *edges(outline))
     shapes.write(layout, top)
     return top
 
