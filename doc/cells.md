@@ -10,8 +10,9 @@ Each cell is drawn by its generator in `kavit/layout/`, takes its sizes from `ka
 | `kavit_switch_pair_w4` | the same with switches of 5.0 / 0.15 um | 5.00 x 5.24 um, 26.20 um2 | pass |
 | `kavit_switch_pair_w8` | the same with switches of 10.0 / 0.15 um | 8.44 x 5.24 um, 44.23 um2 | pass |
 | `kavit_switch_driver` | inverter and cross-coupled NAND2 pair from DVDD, N-well with an N+ tap to DVDD, P+ tap to VSS | 3.19 x 5.175 um, 16.51 um2 | pass |
+| `kavit_unit_array` | 126 units of sub-DACs A and B and two reference units, interleaved, in a ring of 52 dummies, all `kavit_unit_source`; drains on met2 and met3; P+ guard ring to VSS | 141.50 x 98.32 um, 13912 um2 | pass |
 
-Every figure in this table, and the extracted wiring capacitance quoted below, comes from `signoff run signoff/kavit_dac.toml -v` on commit 585e02b on 2026-12-19, on the sizes of that commit. Older runs that a section quotes are named where they appear.
+Every figure in this table, and the extracted wiring capacitance quoted below, comes from `signoff run signoff/kavit_dac.toml -v` on commit 585e02b on 2026-12-19, on the sizes of that commit, except the row of `kavit_unit_array`, whose run is named in its section. Older runs that a section quotes are named where they appear.
 
 ## kavit_unit_source
 
@@ -187,3 +188,96 @@ The `switch` bench (`benches/switch.sp`) drives the extracted weight-8 pair from
 | lowest drain that keeps unit and cascode saturated | 0.404 V | 0.484 V | 0.317 V |
 
 The figures come from `signoff run signoff/kavit_dac.toml -v` and `signoff sim signoff/kavit_dac.toml switch --schematic` on commit 585e02b on 2026-12-19. The row is met with 155 mV to spare at ss. The common source stays above the two Vdsat of unit and cascode at every corner, so the cell's current does not dip while the switches cross. The ideal current source at CS leaves out the cascode's own capacitance and any recovery of the unit.
+
+## kavit_unit_array
+
+The array holds the 126 unit sources of sub-DACs A and B and the reference units of the cascode mirror (`ref_units` in `kavit/sizes.toml`, now two). Each unit is an instance of `kavit_unit_source`, placed in 16 columns and 8 rows inside a ring of 52 dummy units, and every instance has the same orientation. A P+ guard ring to VSS, drawn by `kavit.layout.guard_ring.ring`, surrounds the whole cell.
+
+Each cell of the sub-DACs has its own drain net: the seven unary cells A8_0 to A8_6 of weight 8, the binary cells A4, A2 and A1, and the same for B. The reference units share the net REF.
+
+### Arrangement
+
+The arrangement is a parameter of the generator, a list of rows of group names with the top row first. The committed one is `ARRANGEMENT` in `kavit/layout/unit_array.py`, which is the output of `interleave()` in the same file (a test holds the two equal). Columns and rows below are counted from 0 at the bottom left, ring included.
+
+```
+     0     1     2     3     4     5     6     7     8     9    10    11    12    13    14    15    16    17
+ 9   dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy
+ 8   dummy B8_0  A8_5  B8_2  A8_0  B8_4  A8_2  B8_6  B4    A4    A8_6  B8_2  A8_4  B8_0  A8_2  B8_5  A8_0  dummy
+ 7   dummy A8_4  B8_1  A8_6  B8_3  A8_1  B8_5  A8_3  A4    B4    B8_3  A8_5  B8_1  A8_3  B8_6  A8_1  B8_4  dummy
+ 6   dummy B8_4  A8_1  B8_6  A8_3  B8_1  A8_5  B8_3  B2    A2    A8_3  B8_5  A8_1  B8_3  A8_6  B8_1  A8_4  dummy
+ 5   dummy A8_0  B8_5  A8_2  B8_0  A8_4  B8_2  A8_6  REF   B1    B8_6  A8_2  B8_4  A8_0  B8_2  A8_5  B8_0  dummy
+ 4   dummy B8_0  A8_5  B8_2  A8_0  B8_4  A8_2  B8_6  REF   A1    A8_6  B8_2  A8_4  B8_0  A8_2  B8_5  A8_0  dummy
+ 3   dummy A8_4  B8_1  A8_6  B8_3  A8_1  B8_5  A8_3  A2    B2    B8_3  A8_5  B8_1  A8_3  B8_6  A8_1  B8_4  dummy
+ 2   dummy B8_4  A8_1  B8_6  A8_3  B8_1  A8_5  B8_3  B4    A4    A8_3  B8_5  A8_1  B8_3  A8_6  B8_1  A8_4  dummy
+ 1   dummy A8_0  B8_5  A8_2  B8_0  A8_4  B8_2  A8_6  A4    B4    B8_6  A8_2  B8_4  A8_0  B8_2  A8_5  B8_0  dummy
+ 0   dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy dummy
+```
+
+Columns p and 17 - p (p from 1 to 7) hold unary cells p - 1 and (p + 3) mod 7 of both sub-DACs, two units of each in every column, on a checkerboard of A and B. Every group except REF, A1 and B1 is point-symmetric about the centre, so its centroid is the centre. The two middle columns hold the binary cells, REF sits in the middle of column 8, and A1 and B1 sit above each other in the middle of column 9. Turned upside down with A and B exchanged, the arrangement is unchanged, which is what lets A's wiring mirror B's.
+
+The check in `kavit/check/arrangement.py` measures positions in pitches of each axis from the centre of the grid. It holds every arrangement to the rules below, and the generator refuses one that breaks any of them with the check's message.
+
+| Rule | Committed arrangement |
+|---|---|
+| every group has exactly its units (8, 4, 2, 1 and `ref_units`) | yes |
+| the outer row and column on every side are dummies | 52 dummies |
+| every group of weight 2 or more and REF has its centroid within 1 pitch of the centre in each axis | worst REF, 0.5 pitch in x; every other group 0 |
+| A's and B's 63-unit centroids agree within 0.05 pitch in each axis | 0 in x, 1/63 = 0.0159 in y |
+| A1 and B1 lie on opposite sides of the centre in at least one axis | A1 at (9, 4), B1 at (9, 5), centre (8.5, 4.5) |
+
+We read "either side of the centre" as across one axis at least. Placing A1 and B1 on a diagonal of the middle four cells would cross both axes but leave A's and B's centroids 1/63 pitch apart in both, where the committed placement leaves them apart in y only.
+
+### Layout
+
+The D pad of `kavit_unit_source` lies in a met1 band 0.23 um high between the VBC strap and the top VSS rail, 0.14 um from each. A via1 needs 0.26 um of met1, so it cannot land on the pad, and the pad cannot leave the band sideways once the cells abut. The columns therefore stand 3.54 um apart. The pad runs out along its band into the channel on its right, where the met1 widens for the via1 up to the drain track. The rows abut, so the column pitch is 7.88 um and the row pitch 8.23 um.
+
+Every channel holds vertical met2 tracks 0.28 um wide at a 0.42 um pitch, one for each group that the column holds: A's tracks, a VSS shield and B's tracks, with B's first right of the centre. Column 8 also carries a shield on each side of its sub-DAC tracks and then the REF track. A's groups go by their lowest unit and B's by their highest, so every B track sits at the mirror place of its A track about the shield. A's tracks run down to met3 buses below the array and B's up to buses above it, one bus for each group, with REF's bus outermost below. The leftmost track of each group runs on over the guard ring to the cell edge, where its port label sits. The shields run over every inner row and land on the VSS bridge of each row through a via1.
+
+The VSS rails of abutting rows are joined in met1, and the bottom rails are bridged across every channel. The VBN and VBC straps are bridged across the channels between inner columns and joined by two met2 tracks in the channel right of the left ring column. Every dummy has its drain tied to its top VSS rail in the channel on its right. The straps of the ring dummies are their own, so they are tied to VSS as well, and the schematic holds each dummy with its drain and both gates on VSS.
+
+The guard ring is a VSS piece of its own with its own label, and no metal joins it to the array's VSS. A metal tie would join the ring to the dummies' D, VBN and VBC labels inside `kavit_unit_source`, and the guard-ring check reads those as other nets on the ring. Extraction joins the two pieces through the substrate, and the level above must tie the ring to VSS in metal.
+
+| Port | Net | Layer and place |
+|---|---|---|
+| A8_0 to A8_6, A4, A2, A1 | drains of sub-DAC A's cells | met2, bottom edge |
+| B8_0 to B8_6, B4, B2, B1 | drains of sub-DAC B's cells | met2, top edge |
+| REF | drains of the reference units | met2, bottom edge |
+| VBN | unit gates | met2, bottom edge, left |
+| VBC | cascode gates | met2, bottom edge, left |
+| VSS | sources, taps and dummies | met1, the bottom rail's bridge in the first channel; the guard ring's met1 has a VSS label of its own |
+
+The outline is 141.50 x 98.32 um (13912 um2), of which the array inside the ring takes 138.53 x 95.23 um.
+
+The schematic `xschem/kavit_unit_array.sch` places `kavit_unit_source` through the symbol `xschem/kavit_unit_source.sym` as vector instances, one for each group and one of 52 dummies. It fixes two reference units, so a change of `ref_units` needs the schematic redrawn, and the tests fail until it is.
+
+### Signoff
+
+`signoff run signoff/kavit_dac.toml --only drc,lvs,pex -v` on commit 3c69354 on 2026-12-19 passes drc, lvs and pex for the cell with 360 devices and 24 ports, 13912 um2 and 1475.5 fF of extracted wiring. The stages took 14 s (drc), 7 s (lvs) and 7 s (pex) for all seven cells on two jobs. `doc/budget.md` gives 8 s, 1 s and 1 s for the six cells without the array, measured on commit 36e2c66 in CI. `signoff extract signoff/kavit_dac.toml kavit_unit_array` alone took 7.6 s. `python -m kavit.check guard_ring build/gds/kavit_unit_array.gds --cell kavit_unit_array --kind ptap --net VSS` passes on the same layout.
+
+The capacitance of each drain net, in fF, is the sum of the capacitors on it in `build/signoff/kavit_dac/netlists/kavit_unit_array.spice` from that run.
+
+| Cell | A, total | B, total | A, to the other sub-DAC's drains | B, to the other sub-DAC's drains |
+|---|---|---|---|---|
+| 8_0 | 80.08 | 79.11 | 0.59 | 1.41 |
+| 8_1 | 84.05 | 83.01 | 1.40 | 1.38 |
+| 8_2 | 80.90 | 80.02 | 1.36 | 1.38 |
+| 8_3 | 77.73 | 76.84 | 1.39 | 1.24 |
+| 8_4 | 84.29 | 83.82 | 1.27 | 1.40 |
+| 8_5 | 84.30 | 83.76 | 1.38 | 1.38 |
+| 8_6 | 76.95 | 76.44 | 1.37 | 1.17 |
+| 4 | 39.86 | 39.40 | 0.34 | 0.19 |
+| 2 | 24.07 | 23.41 | 0.59 | 0.16 |
+| 1 | 13.64 | 13.21 | 0.08 | 0.05 |
+
+A's nets come out 0.4 to 1.1 fF above B's. Of a unary cell's total, 26 to 35 fF goes to VSS and 38 to 48 fF to the drains of its own sub-DAC, mostly to the tracks beside its own in the channels. REF carries 12.74 fF, of which 1.06 fF couples to A's drains and 0.48 fF to B's. VBN carries 340.65 fF and VBC 216.12 fF. VBC takes 37.0 fF from each sub-DAC's drains, mostly because the run of every D pad to its channel lies 0.14 um above the VBC strap.
+
+### Open points
+
+- The channels take 45 % of the width. A unit cell whose D pad could hold a via1 would let the columns abut, with the tracks over the cells.
+- A unary cell's drain carries about 80 fF of wiring and the weight-1 cell's about 13 fF. The switch sizing counts only the 3.7 fF of device capacitance at the weight-1 cell's common source (`tt_switch_source_ff`), so its settling figures leave the array out. With the 3.6 kohm of `tt_switch_source_ohm`, the weight-1 time constant estimated from both comes to about 62 ps instead of 13 ps, still small against the 2 ns of settling.
+- The unary drains of one sub-DAC couple to each other by up to 48 fF. A cell that switches while its sub-DAC drives the dump load disturbs its neighbours then, and they settle before the sub-DAC returns to the output.
+- The guard ring is tied to VSS only through the substrate inside this cell.
+
+![kavit_unit_array](kavit_unit_array.png)
+
+The picture is generated by `python -m kavit.view build/gds/kavit_unit_array.gds doc/kavit_unit_array.png`, on commit 3c69354.
