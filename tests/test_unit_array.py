@@ -429,6 +429,15 @@ def test_mirror_image_arrangement_is_drawn_as_given(tmp_path):
     assert cells == grid(rows)
 
 
+def test_arrangement_with_inner_dummies_is_drawn_as_given(tmp_path):
+    rows = [" ".join(line.split()[:9] + [rules.DUMMY] + line.split()[9:]) for line in unit_array.ARRANGEMENT]
+    report = rules.check(rows, REF_UNITS)
+    assert report.offsets["REF"] == (-1.0, 0.0)
+    layout = Layout(unit_array.write(tmp_path / "widened.gds", arrangement=rows))
+    cells, _, _ = placement(layout, unit_array.ports(REF_UNITS))
+    assert cells == grid(rows)
+
+
 # SCHEMATIC
 def test_schematic_holds_every_group_and_the_dummies(tmp_path):
     text = netlist(SCHEMATIC, tmp_path / "kavit_unit_array.spice").read_text()
