@@ -252,7 +252,7 @@ The schematic `xschem/kavit_unit_array.sch` places `kavit_unit_source` through t
 
 ### Signoff
 
-`signoff run signoff/kavit_dac.toml --only drc,lvs,pex -v` on commit 3c69354 on 2026-12-19 passes drc, lvs and pex for the cell with 360 devices and 24 ports, 13912 um2 and 1475.5 fF of extracted wiring. The stages took 14 s (drc), 7 s (lvs) and 7 s (pex) for all seven cells on two jobs. `doc/budget.md` gives 8 s, 1 s and 1 s for the six cells without the array, measured on commit 36e2c66 in CI. `signoff extract signoff/kavit_dac.toml kavit_unit_array` alone took 7.6 s. `python -m kavit.check guard_ring build/gds/kavit_unit_array.gds --cell kavit_unit_array --kind ptap --net VSS` passes on the same layout. The generator also drew the committed arrangement's mirror image and the arrangement widened by a column of dummies in the middle, and `signoff run signoff/kavit_dac.toml --only drc` passed both on the same commit. Their lvs was not run, because the schematic holds the committed arrangement's dummies only. `tests/test_unit_array.py` reads all three layouts back and finds each unit's drain on the port of its group.
+`signoff run signoff/kavit_dac.toml --only drc,lvs,pex -v` on commit 3c69354 on 2026-12-19 passes drc, lvs and pex for the cell with 360 devices and 24 ports, 13912 um2 and 1475.5 fF of extracted wiring. The stages took 14 s (drc), 7 s (lvs) and 7 s (pex) for all seven cells on two jobs. `doc/budget.md` gives 8 s, 1 s and 1 s for the six cells without the array, measured on commit 36e2c66 in CI. `signoff extract signoff/kavit_dac.toml kavit_unit_array` alone took 7.6 s. `python -m kavit.check guard_ring build/gds/kavit_unit_array.gds --cell kavit_unit_array --kind ptap --net VSS` passes on the same layout. The generator also drew the committed arrangement's mirror image and the arrangement widened by a column of dummies in the middle, and `signoff run signoff/kavit_dac.toml --only drc` passed both on commit 00c7db0 on 2026-12-19 (the generator is that of 3c69354). Their lvs was not run, because the schematic holds the committed arrangement's dummies only. `tests/test_unit_array.py` reads all three layouts back and finds each unit's drain on the port of its group.
 
 The capacitance of each drain net, in fF, is the sum of the capacitors on it in `build/signoff/kavit_dac/netlists/kavit_unit_array.spice` from that run.
 
