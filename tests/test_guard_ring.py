@@ -433,6 +433,30 @@ def test_ring_around_cells_with_their_own_taps(tmp_path):
     assert result.ok, result.failed
 
 
+def test_labels_inside_placed_cells_are_not_the_rings_net(tmp_path):
+    """A unit tied to the ring in met1 brings its own D, VBN and VBC labels, which name its nets, not the cell's."""
+    layout = db.Layout()
+    layout.dbu = pdk.DBU
+    unit = unit_source.draw(layout)
+    box = unit.bbox()
+    top = layout.create_cell("tied_test")
+    top.insert(db.CellInstArray(unit.cell_index(), db.Trans(0, 0)))
+    shapes = Shapes()
+    ring = guard_ring.ring(shapes, box, "ptap", "VSS")
+    shapes.add(pdk.MET1, ring.metal_inner.left, box.bottom, box.right, box.top)
+    shapes.write(layout, top)
+    layout.write(str(tmp_path / "tied.gds"))
+    assert run(tmp_path / "tied.gds", "ptap", cell="tied_test").ok
+
+    # the same metal with a top-level label of another net is a short
+    shapes.label(pdk.MET1_LABEL, "VBN", box.center().x, box.center().y)
+    top.clear_shapes()
+    shapes.write(layout, top)
+    layout.write(str(tmp_path / "shorted.gds"))
+    result = run(tmp_path / "shorted.gds", "ptap", cell="tied_test")
+    assert failures(result, "net:") == ["net: the ring's met1 carries VSS and also VBN"]
+
+
 # CHECK: INPUTS THAT CANNOT BE CHECKED
 def test_missing_file_fails(tmp_path):
     with pytest.raises(checker.CheckError, match="no GDS file"):

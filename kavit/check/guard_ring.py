@@ -405,7 +405,8 @@ def carries(result, cell, net, centres):
     metal = gdstk.boolean(shapes(cell, pdk.MET1), [], "or")
     metal = [metal[index] for index in containing(mcons, metal)]
     texts = set()
-    for label in cell.get_labels(depth=None, layer=pdk.MET1[0]):
+    # The cell's own ports only: a placed cell's labels name its nets, not this cell's
+    for label in cell.get_labels(depth=0, layer=pdk.MET1[0]):
         if label.texttype in LABEL_TYPES and metal and any(gdstk.inside([label.origin], metal)):
             texts.add(label.text)
     if not metal:

@@ -325,10 +325,14 @@ def draw(layout, sizes=None, arrangement=ARRANGEMENT):
         bus_bottom, bus_top = plan.bus(group)
         shapes.add(pdk.MET3, left - grow, bus_bottom, right + grow, bus_top)
 
-    # GUARD RING
-    # The ring is a VSS piece of its own. A metal tie to the rails would join it to the dummies'
-    # D, VBN and VBC labels, which the guard-ring check reads as other nets on the ring.
-    outline = guard_ring.ring(shapes, plan.outline, "ptap", "VSS").outer
+    # GUARD RING, tied to the VSS rails of both side columns
+    ring = guard_ring.ring(shapes, plan.outline, "ptap", "VSS")
+    outline = ring.outer
+    for row in range(plan.rows):
+        y = plan.y(row)
+        for rail in (unit.bottom_rail, unit.top_rail):
+            shapes.add(pdk.MET1, ring.metal_inner.left, y + rail.bottom, plan.x(0), y + rail.top)
+            shapes.add(pdk.MET1, plan.x(last_column) + width, y + rail.bottom, ring.metal_inner.right, y + rail.top)
     low, high = plan.vss_bridge(0)
     shapes.label(pdk.MET1_LABEL, "VSS", plan.x(0) + width + plan.channel // 2, (low + high) // 2)
 

@@ -235,7 +235,7 @@ Every channel holds vertical met2 tracks 0.28 um wide at a 0.42 um pitch, one fo
 
 The VSS rails of abutting rows are joined in met1, and the bottom rails are bridged across every channel. The VBN and VBC straps are bridged across the channels between inner columns and joined by two met2 tracks in the channel right of the left ring column. Every dummy has its drain tied to its top VSS rail in the channel on its right. The straps of the ring dummies are their own, so they are tied to VSS as well, and the schematic holds each dummy with its drain and both gates on VSS.
 
-The guard ring is a VSS piece of its own with its own label, and no metal joins it to the array's VSS. A metal tie would join the ring to the dummies' D, VBN and VBC labels inside `kavit_unit_source`, and the guard-ring check reads those as other nets on the ring. Extraction joins the two pieces through the substrate, and the level above must tie the ring to VSS in metal.
+The guard ring's met1 is tied to the VSS rails of both side columns, row by row. The guard-ring check reads only the cell's own labels, so the D, VBN and VBC labels inside each placed `kavit_unit_source` are not taken for other nets on the ring.
 
 | Port | Net | Layer and place |
 |---|---|---|
@@ -276,7 +276,6 @@ A's nets come out 0.4 to 1.1 fF above B's. Of a unary cell's total, 26 to 35 fF 
 - The channels take 45 % of the width. A unit cell whose D pad could hold a via1 would let the columns abut, with the tracks over the cells.
 - A unary cell's drain carries about 80 fF of wiring and the weight-1 cell's about 13 fF. The switch sizing counts only the 3.7 fF of device capacitance at the weight-1 cell's common source (`tt_switch_source_ff`), so its settling figures leave the array out. With the 3.6 kohm of `tt_switch_source_ohm`, the weight-1 time constant estimated from both comes to about 62 ps instead of 13 ps, still small against the 2 ns of settling.
 - The unary drains of one sub-DAC couple to each other by up to 48 fF. A cell that switches while its sub-DAC drives the dump load disturbs its neighbours then, and they settle before the sub-DAC returns to the output.
-- The guard ring is tied to VSS only through the substrate inside this cell.
 
 ![kavit_unit_array](kavit_unit_array.png)
 
