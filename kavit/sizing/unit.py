@@ -41,6 +41,7 @@ SWITCH_LENGTH = 0.15
 HEADROOM_WEIGHT = 8
 CELL_WEIGHTS = (1, 2, 4, 8)
 SWITCH_HALVES = 2                    # fingers a unit: the quad draws each unit of a switch as two half-width fingers
+REF_UNITS = 2                        # unit devices of the mirror's reference branch, inside the array
 
 
 class SizingError(RuntimeError):
