@@ -4,15 +4,15 @@ Each cell is drawn by its generator in `kavit/layout/`, takes its sizes from `ka
 
 | Cell | Contents | Outline | drc, lvs, pex |
 |---|---|---|---|
-| `kavit_unit_source` | unit source 3.8 / 2.5 um under a cascode 1.695 / 0.35 um, P+ tap ring to VSS | 4.34 x 8.23 um, 35.72 um2 | pass |
-| `kavit_switch_pair_w1` | two steering switches of 1.25 / 0.15 um as a cross-coupled quad, P+ tap ring to VSS | 3.50 x 5.24 um, 18.34 um2 | pass |
-| `kavit_switch_pair_w2` | the same with switches of 2.5 / 0.15 um | 3.50 x 5.24 um, 18.34 um2 | pass |
-| `kavit_switch_pair_w4` | the same with switches of 5.0 / 0.15 um | 5.00 x 5.24 um, 26.20 um2 | pass |
-| `kavit_switch_pair_w8` | the same with switches of 10.0 / 0.15 um | 8.44 x 5.24 um, 44.23 um2 | pass |
+| `kavit_unit_source` | unit source 2.9 / 2.5 um under a cascode 1.09 / 0.25 um, P+ tap ring to VSS | 4.34 x 6.72 um, 29.17 um2 | pass |
+| `kavit_switch_pair_w1` | two steering switches of 3.0 / 0.15 um as a cross-coupled quad, P+ tap ring to VSS | 3.50 x 6.99 um, 24.47 um2 | pass |
+| `kavit_switch_pair_w2` | the same with switches of 6.0 / 0.15 um | 3.50 x 6.99 um, 24.47 um2 | pass |
+| `kavit_switch_pair_w4` | the same with switches of 12.0 / 0.15 um | 5.00 x 6.99 um, 34.95 um2 | pass |
+| `kavit_switch_pair_w8` | the same with switches of 24.0 / 0.15 um | 8.44 x 6.99 um, 59.00 um2 | pass |
 | `kavit_switch_driver` | inverter and cross-coupled NAND2 pair from DVDD, N-well with an N+ tap to DVDD, P+ tap to VSS | 3.19 x 5.175 um, 16.51 um2 | pass |
-| `kavit_unit_array` | 126 units of sub-DACs A and B and two reference units, interleaved, in a ring of 52 dummies, all `kavit_unit_source`; drains on met2 and met3; P+ guard ring to VSS | 141.50 x 98.32 um, 13912 um2 | pass |
+| `kavit_unit_array` | 126 units of sub-DACs A and B and two reference units, interleaved, in a ring of 52 dummies, all `kavit_unit_source`; drains on met2 and met3; P+ guard ring to VSS | 141.50 x 83.02 um, 11747 um2 | pass |
 
-Every figure in this table, and the extracted wiring capacitance quoted below, comes from `signoff run signoff/kavit_dac.toml -v` on commit 585e02b on 2026-12-19, on the sizes of that commit, except the row of `kavit_unit_array`, whose run is named in its section. Older runs that a section quotes are named where they appear.
+Every figure in this table, and the extracted wiring capacitance quoted below, comes from `signoff run signoff/kavit_dac.toml -v` on commit f7c7d31 on 2026-12-19, on the sizes of that commit. Older runs that a section quotes are named where they appear.
 
 ## kavit_unit_source
 
@@ -25,17 +25,17 @@ Every figure in this table, and the extracted wiring capacitance quoted below, c
 
 The unit sits at the bottom and the cascode above it, both centred on the cell's vertical axis. The node between them is an li1 bar. The VSS, VBN and VBC straps run to both side edges, so cells placed side by side join by abutment, and the tap ring keeps half the diffusion-to-tap spacing inside the outline so that abutted rings stay legal.
 
-The bench `benches/unit_source.sp` holds the cascode drain 1.03 V below the supply, at or below the drain that the AMUX and switch leave the weight-1 cell, which is the lowest of any cell (0.594 V at ss in the sizing run). It servoes the unit gate to 15.873 uA and holds the node between the devices at 0.35 V, the ss value of the low-voltage bias. It prints the output resistance at 1 Hz and the impedance at 10 MHz, which rows of our own hold to the sizing targets. Run by `signoff sim signoff/kavit_dac.toml unit`, with and without `--schematic`, on commit 585e02b on 2026-12-19:
+The bench `benches/unit_source.sp` holds the cascode drain 0.98 V below the supply, at or below the drain that the AMUX and switch leave the weight-1 cell, which is the lowest of any cell (0.647 V at ss in the sizing run). It servoes the unit gate to 15.873 uA and holds the node between the devices at 0.39 V, the ss value of the low-voltage bias. It prints the output resistance at 1 Hz and the impedance at 10 MHz, which rows of our own hold to the sizing targets. Run by `signoff sim signoff/kavit_dac.toml unit`, with and without `--schematic`, on commit f7c7d31 on 2026-12-19:
 
 | Figure | Row | tt | ss | ff |
 |---|---|---|---|---|
-| Ro, extracted | unit_ro, at least 1.98 Mohm | 16.55 Mohm | 2.94 Mohm | 37.30 Mohm |
-| impedance at 10 MHz, extracted | unit_z10m, at least 2.51 Mohm | 8.07 Mohm | 2.62 Mohm | 10.45 Mohm |
-| impedance at 10 MHz, schematic | | 12.50 Mohm | 2.82 Mohm | 19.23 Mohm |
-| unit gate VBN | | 0.849 V | 0.864 V | 0.839 V |
-| cascode gate VBC | | 1.226 V | 1.239 V | 1.226 V |
+| Ro, extracted | unit_ro, at least 1.98 Mohm | 13.72 Mohm | 2.69 Mohm | 27.55 Mohm |
+| impedance at 10 MHz, extracted | unit_z10m, at least 2.51 Mohm | 9.44 Mohm | 2.57 Mohm | 13.21 Mohm |
+| impedance at 10 MHz, schematic | | 12.36 Mohm | 2.65 Mohm | 21.15 Mohm |
+| unit gate VBN | | 0.901 V | 0.924 V | 0.881 V |
+| cascode gate VBC | | 1.331 V | 1.350 V | 1.327 V |
 
-The layout's own capacitance at the node between the devices takes 7 % off the 10 MHz impedance at ss and 35 % at tt. The ss figure keeps only 4 % above its row, so the cascode and this node's wiring must not grow.
+The layout's own capacitance at the node between the devices takes 3 % off the 10 MHz impedance at ss and 24 % at tt. The ss figure keeps only 2 % above its row, so the cascode and this node's wiring must not grow. The sizing holds the stack 10 % above the row for this reason, and the bench's drain and node sit lower than the sizing stack's, which costs the rest.
 
 ![kavit_unit_source](kavit_unit_source.png)
 
@@ -43,7 +43,7 @@ The picture is generated by `python -m kavit.view build/gds/kavit_unit_source.gd
 
 ## kavit_switch_pair_w1, _w2, _w4 and _w8
 
-A switch pair holds the two steering switches of a cell of weight w and nothing else. Its driver is a primitive of its own in the DVDD strip. Each switch is an `nfet_01v8` of w x `switch_w_per_unit` at `switch_l` from `kavit/sizes.toml` (now w x 1.25 / 0.15 um), split into two halves of w fingers. Every finger is `switch_w_per_unit` / 2 wide, so the four weights have the same height and differ in width only.
+A switch pair holds the two steering switches of a cell of weight w and nothing else. Its driver is a primitive of its own in the DVDD strip. Each switch is an `nfet_01v8` of w x `switch_w_per_unit` at `switch_l` from `kavit/sizes.toml` (now w x 3.0 / 0.15 um), split into two halves of w fingers. Every finger is `switch_w_per_unit` / 2 wide, so the four weights have the same height and differ in width only.
 
 The halves sit in two rows around a shared source strip. In the top row the N half is on the left and the P half on the right. The bottom row is the top row mirrored, so the P halves sit top-right and bottom-left and the N halves top-left and bottom-right. The gate centroid of each switch falls on the centre of the quad, so a linear gradient in any direction moves both switches alike. Each row ends in one N and one P half, so the row ends also load both switches equally.
 
@@ -62,14 +62,14 @@ The labels sit on the middle rails. Only the VSS rails run to the side edges. Th
 
 | Weight | Fingers per switch | Outline | Extracted wiring |
 |---|---|---|---|
-| 1 | 2 | 3.50 x 5.24 um, 18.34 um2 | 4.93 fF |
-| 2 | 4 | 3.50 x 5.24 um, 18.34 um2 | 5.54 fF |
-| 4 | 8 | 5.00 x 5.24 um, 26.20 um2 | 7.80 fF |
-| 8 | 16 | 8.44 x 5.24 um, 44.23 um2 | 12.70 fF |
+| 1 | 2 | 3.50 x 6.99 um, 24.47 um2 | 5.67 fF |
+| 2 | 4 | 3.50 x 6.99 um, 24.47 um2 | 6.68 fF |
+| 4 | 8 | 5.00 x 6.99 um, 34.95 um2 | 9.64 fF |
+| 8 | 16 | 8.44 x 6.99 um, 59.00 um2 | 15.86 fF |
 
 Weights 1 and 2 have the same width because the met2 columns, not the fingers, set it. The drc, lvs and pex checks pass for all four cells in the run named under the first table. Magic finds the 4w fingers of each cell, and lvs matches them to the two devices of the schematic with W = w x `switch_w_per_unit` and nf = 2w.
 
-The couplings of the drains below were taken from the extracted netlists of `signoff run signoff/kavit_dac.toml -v` on commit f05f202 on 2026-12-19, with the earlier 1.0 um a unit, in fF. They were not taken again at 1.25 um.
+The couplings of the drains below were taken from the extracted netlists of `signoff run signoff/kavit_dac.toml -v` on commit f05f202 on 2026-12-19, with the earlier 1.0 um a unit, in fF. They were not taken again at 3.0 um.
 
 | Coupling | w1, DN | w1, DP | w8, DN | w8, DP |
 |---|---|---|---|---|
@@ -82,7 +82,7 @@ The couplings of the drains below were taken from the extracted netlists of `sig
 
 The met2 columns are the one part of the wiring that is not mirrored, since the columns of DN and DP sit at different distances from the centre, and the differences left come from them.
 
-The generator works for any `switch_w_per_unit` on the 10 nm grid from 0.84 um up. Besides the sized 1.25 um, we ran it on commit f05f202 at 0.84, 2.5 and 4.0 um with L = 0.15 um, at 1.37 um with 0.18 um and at 3.99 um with 0.5 um, each in a copy of the tree whose `kavit/sizes.toml` held those values. `signoff run signoff/kavit_dac.toml --only drc,lvs,pex` passed for all four weights at every size, and the implant and NPC test of `tests/test_layout.py` passed on the same layouts. Below 0.84 um a finger is narrower than 0.42 um and the generator stops with an error, and so it does for a width off the 10 nm grid.
+The generator works for any `switch_w_per_unit` on the 10 nm grid from 0.84 um up. Besides the sized 3.0 um, we ran it on commit f05f202 at 0.84, 2.5 and 4.0 um with L = 0.15 um, at 1.37 um with 0.18 um and at 3.99 um with 0.5 um, each in a copy of the tree whose `kavit/sizes.toml` held those values. `signoff run signoff/kavit_dac.toml --only drc,lvs,pex` passed for all four weights at every size, and the implant and NPC test of `tests/test_layout.py` passed on the same layouts. Below 0.84 um a finger is narrower than 0.42 um and the generator stops with an error, and so it does for a width off the 10 nm grid.
 
 Some checks are our own. `tests/test_switch_pair.py` reads each cell back from its GDS at the file's sizes and at 2.5 / 0.18 um. It finds each gate's switch through the net that its poly reaches from the GP or GN label, and checks that both switches have their centroid exactly on the centre of the diffusion, that the two halves of a switch sit on opposite corners and hold equal area, and that each gate lies between CS and its own drain. `tests/test_layout.py` checks psd.7, npc.4 and licon.15, which signoff's deck leaves out. Antenna rules are not run.
 
@@ -90,7 +90,7 @@ The row ends have no dummy fingers. Both switches see the same ends, so this cos
 
 ![kavit_switch_pair_w8](kavit_switch_pair_w8.png)
 
-The picture is generated by `python -m kavit.view build/gds/kavit_switch_pair_w8.gds doc/kavit_switch_pair_w8.png`, on commit 585e02b.
+The picture is generated by `python -m kavit.view build/gds/kavit_switch_pair_w8.gds doc/kavit_switch_pair_w8.png`, on commit f7c7d31.
 
 ## kavit_switch_driver
 
@@ -137,11 +137,11 @@ The generator draws the rules that signoff's KLayout deck leaves out or that Mag
 
 ### Signoff
 
-`signoff run signoff/kavit_dac.toml -v` on commit 585e02b on 2026-12-19 passes drc, lvs and pex for the cell, with 16.51 um2 of area and 5.64 fF of extracted wiring capacitance. The generator was also run through `signoff run signoff/kavit_dac.toml --only drc,lvs,pex` on commit dcd209d with the sizes file edited to three other sets (L, nfet W, pfet W of 0.18, 1.0, 2.0 um, of 0.15, 0.42, 0.42 um and of 0.15, 3.0, 4.0 um), and all passed.
+`signoff run signoff/kavit_dac.toml -v` on commit f7c7d31 on 2026-12-19 passes drc, lvs and pex for the cell, with 16.51 um2 of area and 5.64 fF of extracted wiring capacitance. The generator was also run through `signoff run signoff/kavit_dac.toml --only drc,lvs,pex` on commit dcd209d with the sizes file edited to three other sets (L, nfet W, pfet W of 0.18, 1.0, 2.0 um, of 0.15, 0.42, 0.42 um and of 0.15, 3.0, 4.0 um), and all passed.
 
 ### Sizing
 
-The driver is sized against the gate bound of the switch sizing: one weight-8 switch alone must carry eight unit currents with its source at the two Vdsat of unit and cascode and its drain at the full-scale line, which needs 1.384 V at ss (`ss_gate_min_v` in `kavit/sizes.toml`). The crossing is raised by strong pull-ups and weak pull-downs, since a falling output starts only once the rising one has turned on the feedback nfet. The first sizes, 0.64 um nfets and 1.0 um pfets, crossed at 1.35 V at ss in the `switch` bench (drains at the full-scale line, 10 um switch gates), below the bound. A throwaway ngspice deck of the driver's schematic netlist with the four widths edited in, a 10 um weight-8 pair, the drains at 0.681 V and eight unit currents from CS, run at ss on 2026-12-19 on the tree of commit 1290966 and not kept in the repository, gave:
+The driver is sized against the gate bound of the switch sizing: one weight-8 switch alone, as its drawn fingers, must carry eight unit currents with its source at the two Vdsat of unit and cascode and its drain at the full-scale line, which needs 1.398 V at ss with the present sizes (`ss_gate_min_v` in `kavit/sizes.toml`). The choice below was made against the earlier bound of 1.384 V, with 1.25 um of switch a unit. The crossing is raised by strong pull-ups and weak pull-downs, since a falling output starts only once the rising one has turned on the feedback nfet. The first sizes, 0.64 um nfets and 1.0 um pfets, crossed at 1.35 V at ss in a first form of the `switch` bench (8 um switch gates, drains 0.65 V below DVDD) on the tree of commit 1290966, below the bound. A throwaway ngspice deck of the driver's schematic netlist with the four widths edited in, a 10 um weight-8 pair, the drains at 0.681 V and eight unit currents from CS, run at ss on 2026-12-19 on the tree of commit 1290966 and not kept in the repository, gave:
 
 | nfet W | pfet W | least max(GP, GN) | lowest CS |
 |---|---|---|---|
@@ -154,13 +154,13 @@ We took 0.42 um nfets and 2.0 um pfets, which keep one row of each type and the 
 
 ### Crossing
 
-`python -m kavit.sizing.driver` drives each output into the gate of a kit `nfet_01v8` of 8 x `switch_w_per_unit` by `switch_l`, with source and drain held at 0.6 V. D toggles at 125 MS/s with 100 ps edges (two rising and two falling edges), and the run prints the least value of max(GP, GN) after each kind of edge. The delay runs from D at half DVDD to the falling output at half DVDD. The figures below come from `signoff extract signoff/kavit_dac.toml kavit_switch_driver` and then `python -m kavit.sizing.driver`, on commit 585e02b on 2026-12-19. The switch gates are 10 um (1.25 um a unit) and 32 um (4 um a unit, the top of the width search).
+`python -m kavit.sizing.driver` drives each output into the gate of a kit `nfet_01v8` of 8 x `switch_w_per_unit` by `switch_l`, with source and drain held at 0.6 V. D toggles at 125 MS/s with 100 ps edges (two rising and two falling edges), and the run prints the least value of max(GP, GN) after each kind of edge. The delay runs from D at half DVDD to the falling output at half DVDD. The figures below come from `signoff extract signoff/kavit_dac.toml kavit_switch_driver` and then `python -m kavit.sizing.driver`, on commit f7c7d31 on 2026-12-19. The switch gates are 24 um (3.0 um a unit) and 32 um (4 um a unit, the top of the width search).
 
 | Corner | Switch gate W | Least max(GP, GN), D rises | D falls | Delay |
 |---|---|---|---|---|
-| tt | 10 um | 1.672 V | 1.685 V | 310 ps |
-| ss | 10 um | 1.543 V | 1.554 V | 471 ps |
-| ff | 10 um | 1.788 V | 1.792 V | 220 ps |
+| tt | 24 um | 1.651 V | 1.656 V | 515 ps |
+| ss | 24 um | 1.524 V | 1.530 V | 775 ps |
+| ff | 24 um | 1.762 V | 1.765 V | 372 ps |
 | tt | 32 um | 1.645 V | 1.648 V | 632 ps |
 | ss | 32 um | 1.518 V | 1.523 V | 948 ps |
 | ff | 32 um | 1.753 V | 1.757 V | 459 ps |
@@ -178,16 +178,16 @@ The picture is generated by `python -m kavit.view build/gds/kavit_switch_driver.
 
 ## Switch bench
 
-The `switch` bench (`benches/switch.sp`) drives the extracted weight-8 pair from the extracted driver, with the data toggling at 125 MS/s with 100 ps edges and eight unit currents drawn from CS by an ideal current source, a bench element. Both drains sit 0.94 V below DVDD, where the AMUX holds a sub-DAC line at full scale (0.681 V at ss in the sizing run). The bench prints `gate_cross_v`, the lowest max(GP, GN) after the first edge, and `cs_min_v`, the lowest common source. The row `switch_gate_cross` holds the crossing at 1.39 V or more, the ss gate bound of the switch sizing rounded up, at tt, ss and ff.
+The `switch` bench (`benches/switch.sp`) drives the extracted weight-8 pair from the extracted driver, with the data toggling at 125 MS/s with 100 ps edges and eight unit currents drawn from CS by an ideal current source, a bench element. Both drains sit 0.94 V below DVDD, where the AMUX holds a sub-DAC line at full scale (0.681 V at ss in the sizing run). The bench prints `gate_cross_v`, the lowest max(GP, GN) after the first edge, and `cs_min_v`, the lowest common source. The row `switch_gate_cross` holds the crossing at 1.40 V or more, the ss gate bound of the switch sizing rounded up, at tt, ss and ff.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| gate_cross_v, extracted | 1.675 V | 1.545 V | 1.780 V |
-| gate_cross_v, schematic | 1.658 V | 1.537 V | 1.761 V |
-| cs_min_v, extracted | 0.735 V | 0.578 V | 0.859 V |
-| lowest drain that keeps unit and cascode saturated | 0.404 V | 0.484 V | 0.317 V |
+| gate_cross_v, extracted | 1.655 V | 1.528 V | 1.761 V |
+| gate_cross_v, schematic | 1.643 V | 1.520 V | 1.746 V |
+| cs_min_v, extracted | 0.789 V | 0.636 V | 0.911 V |
+| lowest drain that keeps unit and cascode saturated | 0.442 V | 0.532 V | 0.344 V |
 
-The figures come from `signoff run signoff/kavit_dac.toml -v` and `signoff sim signoff/kavit_dac.toml switch --schematic` on commit 585e02b on 2026-12-19. The row is met with 155 mV to spare at ss. The common source stays above the two Vdsat of unit and cascode at every corner, so the cell's current does not dip while the switches cross. The ideal current source at CS leaves out the cascode's own capacitance and any recovery of the unit.
+The figures come from `signoff run signoff/kavit_dac.toml -v` and `signoff sim signoff/kavit_dac.toml switch --schematic` on commit f7c7d31 on 2026-12-19. The row is met with 128 mV to spare at ss. The common source stays above the two Vdsat of unit and cascode at every corner, so the cell's current does not dip while the switches cross. The ideal current source at CS leaves out the cascode's own capacitance and any recovery of the unit.
 
 ## kavit_unit_array
 
@@ -229,7 +229,7 @@ We read "either side of the centre" as across one axis at least. Placing A1 and 
 
 ### Layout
 
-The D pad of `kavit_unit_source` lies in a met1 band 0.23 um high between the VBC strap and the top VSS rail, 0.14 um from each. A via1 needs 0.26 um of met1, so it cannot land on the pad, and the pad cannot leave the band sideways once the cells abut. The columns therefore stand 3.54 um apart. The pad runs out along its band into the channel on its right, where the met1 widens for the via1 up to the drain track. The rows abut, so the column pitch is 7.88 um and the row pitch 8.23 um.
+The D pad of `kavit_unit_source` lies in a met1 band 0.23 um high between the VBC strap and the top VSS rail, 0.14 um from each. A via1 needs 0.26 um of met1, so it cannot land on the pad, and the pad cannot leave the band sideways once the cells abut. The columns therefore stand 3.54 um apart. The pad runs out along its band into the channel on its right, where the met1 widens for the via1 up to the drain track. The rows abut, so the column pitch is 7.88 um and the row pitch 6.72 um.
 
 Every channel holds vertical met2 tracks 0.28 um wide at a 0.42 um pitch, one for each group that the column holds: A's tracks, a VSS shield and B's tracks, with B's first right of the centre. Column 8 also carries a shield on each side of its sub-DAC tracks and then the REF track. A's groups go by their lowest unit and B's by their highest, so every B track sits at the mirror place of its A track about the shield. A's tracks run down to met3 buses below the array and B's up to buses above it, one bus for each group, with REF's bus outermost below. The leftmost track of each group runs on over the guard ring to the cell edge, where its port label sits. The shields run over every inner row and land on the VSS bridge of each row through a via1.
 
@@ -246,37 +246,37 @@ The guard ring's met1 is tied to the VSS rails of both side columns, row by row.
 | VBC | cascode gates | met2, bottom edge, left |
 | VSS | sources, taps and dummies | met1, the bottom rail's bridge in the first channel; the guard ring's met1 has a VSS label of its own |
 
-The outline is 141.50 x 98.32 um (13912 um2), of which the array inside the ring takes 138.53 x 95.23 um.
+The outline is 141.50 x 83.02 um (11747 um2), of which the array inside the ring takes 138.53 x 79.93 um.
 
 The schematic `xschem/kavit_unit_array.sch` places `kavit_unit_source` through the symbol `xschem/kavit_unit_source.sym` as vector instances, one for each group and one of 52 dummies. It fixes two reference units, so a change of `ref_units` needs the schematic redrawn, and the tests fail until it is.
 
 ### Signoff
 
-`signoff run signoff/kavit_dac.toml --only drc,lvs,pex -v` on commit 3c69354 on 2026-12-19 passes drc, lvs and pex for the cell with 360 devices and 24 ports, 13912 um2 and 1475.5 fF of extracted wiring. The stages took 14 s (drc), 7 s (lvs) and 7 s (pex) for all seven cells on two jobs. `doc/budget.md` gives 8 s, 1 s and 1 s for the six cells without the array, measured on commit 36e2c66 in CI. `signoff extract signoff/kavit_dac.toml kavit_unit_array` alone took 7.6 s. `python -m kavit.check guard_ring build/gds/kavit_unit_array.gds --cell kavit_unit_array --kind ptap --net VSS` passes on the same layout. The generator also drew the committed arrangement's mirror image and the arrangement widened by a column of dummies in the middle, and `signoff run signoff/kavit_dac.toml --only drc` passed both on commit 00c7db0 on 2026-12-19 (the generator is that of 3c69354). Their lvs was not run, because the schematic holds the committed arrangement's dummies only. `tests/test_unit_array.py` reads all three layouts back and finds each unit's drain on the port of its group.
+`signoff run signoff/kavit_dac.toml -v` on commit f7c7d31 on 2026-12-19, with the 2.9 / 2.5 um unit, passes drc, lvs and pex for the cell with 360 devices and 24 ports, 11747 um2 and 1326 fF of extracted wiring. `python -m kavit.check guard_ring build/gds/kavit_unit_array.gds --cell kavit_unit_array --kind ptap --net VSS` passes on the same layout, and the `guard_ring_gap` fault of `signoff/kavit_dac.toml` runs that command on a clean and on a patched copy. On commit 3c69354, with the earlier 3.8 / 2.5 um unit, the stages took 14 s (drc), 7 s (lvs) and 7 s (pex) for all seven cells on two jobs, and `signoff extract signoff/kavit_dac.toml kavit_unit_array` alone took 7.6 s. The generator also drew the committed arrangement's mirror image and the arrangement widened by a column of dummies in the middle, and `signoff run signoff/kavit_dac.toml --only drc` passed both on commit 00c7db0 on 2026-12-19 (the generator is that of 3c69354). Their lvs was not run, because the schematic holds the committed arrangement's dummies only. `tests/test_unit_array.py` reads all three layouts back and finds each unit's drain on the port of its group.
 
-The capacitance of each drain net, in fF, is the sum of the capacitors on it in `build/signoff/kavit_dac/netlists/kavit_unit_array.spice` from that run.
+The capacitance of each drain net, in fF, is the sum of the capacitors on it in `build/signoff/kavit_dac/netlists/kavit_unit_array.spice` from the run of commit f7c7d31.
 
 | Cell | A, total | B, total | A, to the other sub-DAC's drains | B, to the other sub-DAC's drains |
 |---|---|---|---|---|
-| 8_0 | 80.08 | 79.11 | 0.59 | 1.41 |
-| 8_1 | 84.05 | 83.01 | 1.40 | 1.38 |
-| 8_2 | 80.90 | 80.02 | 1.36 | 1.38 |
-| 8_3 | 77.73 | 76.84 | 1.39 | 1.24 |
-| 8_4 | 84.29 | 83.82 | 1.27 | 1.40 |
-| 8_5 | 84.30 | 83.76 | 1.38 | 1.38 |
-| 8_6 | 76.95 | 76.44 | 1.37 | 1.17 |
-| 4 | 39.86 | 39.40 | 0.34 | 0.19 |
-| 2 | 24.07 | 23.41 | 0.59 | 0.16 |
-| 1 | 13.64 | 13.21 | 0.08 | 0.05 |
+| 8_0 | 71.03 | 70.17 | 0.56 | 1.24 |
+| 8_1 | 75.19 | 74.16 | 1.22 | 1.20 |
+| 8_2 | 72.04 | 71.15 | 1.18 | 1.20 |
+| 8_3 | 68.87 | 67.99 | 1.21 | 1.09 |
+| 8_4 | 75.44 | 74.95 | 1.12 | 1.22 |
+| 8_5 | 75.44 | 74.90 | 1.20 | 1.20 |
+| 8_6 | 68.10 | 67.58 | 1.19 | 1.03 |
+| 4 | 34.47 | 34.04 | 0.31 | 0.19 |
+| 2 | 21.10 | 20.37 | 0.50 | 0.16 |
+| 1 | 11.79 | 11.34 | 0.08 | 0.05 |
 
-A's nets come out 0.4 to 1.1 fF above B's. Of a unary cell's total, 26 to 35 fF goes to VSS and 38 to 48 fF to the drains of its own sub-DAC, mostly to the tracks beside its own in the channels. REF carries 12.74 fF, of which 1.06 fF couples to A's drains and 0.48 fF to B's. VBN carries 340.65 fF and VBC 216.12 fF. VBC takes 37.0 fF from each sub-DAC's drains, mostly because the run of every D pad to its channel lies 0.14 um above the VBC strap.
+A's nets come out 0.4 to 1.0 fF above B's. With the earlier unit (commit 3c69354), 26 to 35 fF of a unary cell's total went to VSS and 38 to 48 fF to the drains of its own sub-DAC, mostly to the tracks beside its own in the channels, and VBC took 37.0 fF from each sub-DAC's drains, mostly because the run of every D pad to its channel lies 0.14 um above the VBC strap. In the run of f7c7d31 REF carries 11.27 fF, VBN 325.83 fF and VBC 206.35 fF.
 
 ### Open points
 
 - The channels take 45 % of the width. A unit cell whose D pad could hold a via1 would let the columns abut, with the tracks over the cells.
-- A unary cell's drain carries about 80 fF of wiring and the weight-1 cell's about 13 fF. The switch sizing counts only the 3.7 fF of device capacitance at the weight-1 cell's common source (`tt_switch_source_ff`), so its settling figures leave the array out. With the 3.6 kohm of `tt_switch_source_ohm`, the weight-1 time constant estimated from both comes to about 62 ps instead of 13 ps, still small against the 2 ns of settling.
+- A unary cell's drain carries about 70 fF of wiring and the weight-1 cell's about 12 fF. The switch sizing counts only the device capacitance at the common source (48 fF for the weight-8 cell at tt, `tt_switch_source_ff`), so its settling figures leave the array out. With the array's wiring the common-source time constant of the weight-8 cell comes to about 26 ps at tt instead of 10 ps, still small against the 2 ns of settling.
 - The unary drains of one sub-DAC couple to each other by up to 48 fF. A cell that switches while its sub-DAC drives the dump load disturbs its neighbours then, and they settle before the sub-DAC returns to the output.
 
 ![kavit_unit_array](kavit_unit_array.png)
 
-The picture is generated by `python -m kavit.view build/gds/kavit_unit_array.gds doc/kavit_unit_array.png`, on commit 3c69354.
+The picture is generated by `python -m kavit.view build/gds/kavit_unit_array.gds doc/kavit_unit_array.png`, on commit f7c7d31.

@@ -2,9 +2,11 @@
 
 Each sub-DAC sinks 1 mA through 63 unit sources, so the unit carries 15.873 uA. The unit is an `nfet_01v8` current source under an `nfet_01v8` cascode. Its area is set by the DNL limit and its cascode by the output impedance that INL and PSRR need. Both must fit under the cascode drain at ss, where the AMUX and switch gates sit at DVDD = 1.62 V.
 
-All figures below come from one run of `.venv/bin/python -m kavit.sizing` on commit 6767b7c, on 2026-12-19, which wrote `kavit/sizes.toml` (8 min 2 s wall, 11.8 CPU minutes, two ngspice runs at a time). A second run of the same commit with `--work build/sizing_second` wrote a byte-identical file and log. The tests named below passed in `.venv/bin/python -m pytest -q tests` (99 passed) on the commit that brought in these notes, on the same day. Every ngspice run had its own folder under `build/sizing/`, one thread and a fixed seed.
+All figures below come from one run of `.venv/bin/python -m kavit.sizing` on the tree of commit 63a0f9d, on 2026-12-19, which wrote `kavit/sizes.toml` (10 min 17 s wall, 15.1 CPU minutes, two ngspice runs at a time, with other work on the machine). Every ngspice run had its own folder under `build/sizing/`, one thread and a fixed seed. Two runs of the earlier code on commit 6767b7c wrote byte-identical files, and the present code was run once.
 
-The unit, the cascode and the switch pair are sized together. The unit and cascode are chosen with a switch width, the switch width is then searched with that unit and cascode, and the two steps repeat until the search returns the width that the unit and cascode were chosen with. The run above started from 1 um a unit, took a larger unit (5.265 / 2.5 um) on the first pass, and settled on the second pass with the unit below and a switch of 1.25 um a unit.
+The unit, the cascode and the switch pair are sized together. The first pass takes the widest switch in the search (4 um a unit), which leaves the most headroom, so the unit is the smallest that any switch allows. The switch width is then searched with that unit and cascode, and the two steps repeat until the search returns the width that the unit and cascode were chosen with. The run above took the 2.9 / 2.5 um unit on the first pass, and settled on the second pass with a switch of 3.0 um a unit.
+
+Each switch is modelled as the quad draws it: a switch of weight w is 2w fingers of half a unit's width, each a device of its own (m = 2w), because Magic extracts every finger as a device. An earlier version took the weight-8 switch as two wide halves, which put the gate bound of the switch 54 mV too low at ss (1.384 V against 1.438 V for the drawn fingers at 1.25 um a unit, the latter from a throwaway ngspice deck run on 2026-12-19 and not kept).
 
 ## Mismatch of nfet_01v8
 
@@ -27,53 +29,53 @@ For overdrives of 0.40 V down to 0.20 V (at tt), the code sized the width for ea
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| unit W / L | 3.8 / 2.5 um | | |
-| overdrive Vgs - Vth | 0.300 V | 0.359 V | 0.235 V |
-| gm/Id | 6.48 /V | 5.62 /V | 7.90 /V |
-| predicted sigma(I)/I | 0.872 % | 0.757 % | 1.063 % |
+| unit W / L | 2.9 / 2.5 um | | |
+| overdrive Vgs - Vth | 0.350 V | 0.416 V | 0.277 V |
+| gm/Id | 5.47 /V | 4.68 /V | 6.74 /V |
+| predicted sigma(I)/I | 0.842 % | 0.722 % | 1.038 % |
 
-At the worst corner (ff) this is sigma(DNL) = 0.041 LSB and sigma(INL) = 0.042 LSB (endpoint fit, sqrt(31 x 32 / 63) unit sigmas at mid-scale). A direct mismatch run of the chosen unit (200 devices, seed 23, tt, at the unit's own gate and drain bias) gave 0.767 %, 12 % below the prediction (`test_predicted_unit_sigma_matches_a_direct_mismatch_run`).
+At the worst corner (ff) this is sigma(DNL) = 0.040 LSB and sigma(INL) = 0.041 LSB (endpoint fit, sqrt(31 x 32 / 63) unit sigmas at mid-scale). `test_predicted_unit_sigma_matches_a_direct_mismatch_run` runs 200 units of the chosen size (seed 23, tt, at the unit's own gate and drain bias) and holds the measured sigma within 0.75 to 1.33 times the prediction. The earlier 3.8 / 2.5 um unit measured 0.767 % there, 12 % below its prediction.
 
 ## Cascode and output impedance
 
 A single-ended output with units of output resistance Ro has an INL of about 63^2 x 200 ohm / (4 Ro). Giving 0.1 LSB of INL to this needs Ro >= 1.98 Mohm. For PSRR, a ripple on AVDD reaches the differential output through the on side's resistance only, since the capacitances of both sides match. With all 63 units on one side, 40 dB plus a 6 dB margin needs a unit impedance of 2.51 Mohm at 10 MHz. Both targets leave out the AMUX's own cascode gain, which raises the figure further.
 
-The cascode was sized for 0.15 V of overdrive at tt, and the shortest length whose stack met headroom and both targets at ss was taken. The stack was simulated with the unit's drain held 50 mV above its Vdsat, as the low-voltage cascode bias will hold it. At ss the cascode drain was held at the lowest drain of any cell (0.594 V, see below), and at tt and ff at the drain of the weight-8 cell. Every length is tried, because the 0.55 / 0.15 um cascode needs 10 to 20 mV more Vdsat at ss than the 1.09 / 0.25 um one.
+The cascode was sized for 0.15 V of overdrive at tt, and the shortest length whose stack met headroom and both targets at ss was taken. The stack was simulated with the unit's drain held 50 mV above its Vdsat, as the low-voltage cascode bias will hold it. At ss the cascode drain was held at the lowest drain of any cell (0.647 V, see below), and at tt and ff at the drain of the weight-8 cell. Every length is tried, because a short cascode sized at tt can need more Vdsat at ss than the next longer one. The 10 MHz impedance must clear its target by 10 % in the sizing stack, because the drawn cell's own capacitance under the cascode took 7 to 9 % off it after extraction.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| cascode W / L | 1.695 / 0.35 um | | |
-| Ro at 1 Hz | 10.79 Mohm | 3.11 Mohm | 12.81 Mohm |
-| impedance at 10 MHz | 7.78 Mohm | 2.81 Mohm | 9.22 Mohm |
-| unit gate VBN | 0.851 V | 0.864 V | 0.842 V |
-| cascode gate VBC | 1.171 V | 1.239 V | 1.106 V |
+| cascode W / L | 1.09 / 0.25 um | | |
+| Ro at 1 Hz | 8.32 Mohm | 2.93 Mohm | 8.86 Mohm |
+| impedance at 10 MHz | 7.42 Mohm | 2.82 Mohm | 8.03 Mohm |
+| unit gate VBN | 0.903 V | 0.924 V | 0.885 V |
+| cascode gate VBC | 1.270 V | 1.358 V | 1.185 V |
 
-The 1.09 / 0.25 um cascode of the earlier notes keeps 103 mV of headroom at the lowest drain, but its impedance there is 2.33 Mohm at 10 MHz, short of 2.51 Mohm, so the length went up to 0.35 um. The cell figures in `doc/cells.md` are of the 1.695 / 0.35 um cascode, on commit 585e02b.
+The extracted cell gives 2.57 Mohm at 10 MHz at ss in the unit bench (`doc/cells.md`), 2 % above the 2.51 Mohm row.
 
 ## Headroom at ss
 
-The AMUX switch is 40 / 0.15 um and the steering switch 1.25 um of width per unit at 0.15 um, both with their gates at DVDD. With the whole 1 mA through one AMUX switch, the cascode drain of each cell sits one switch Vgs below DVDD. The quad draws each switch as two halves, so the weight-1 switch is two devices of 0.625 um. These narrow halves need more gate drive than one wide device, and the weight-1 cell has the lowest drain. The budget is therefore held at that cell.
+The AMUX switch is 40 / 0.15 um and the steering switch 3.0 um of width per unit at 0.15 um, both with their gates at DVDD. With the whole 1 mA through one AMUX switch, the cascode drain of each cell sits one switch Vgs below DVDD. Every switch is drawn in fingers of half a unit's width, and the weight-1 cell, whose AMUX carries the most current besides its own, has the lowest drain. The budget is held at that cell.
 
-The halves are simulated as two devices (m = 2) and not as two fingers (nf = 2). For a device with fingers, ngspice picks the kit's model bin from the total width but evaluates it at the finger's width. At ff and -40 C some widths then stop the run on a negative mobility, and at other widths the device is evaluated outside its bin.
+The fingers are simulated as devices of their own (m) and not as fingers of one device (nf). For a device with fingers, ngspice picks the kit's model bin from the total width but evaluates it at the finger's width. At ff and -40 C some widths then stop the run on a negative mobility, and at other widths the device is evaluated outside its bin.
 
 | Figure at ss (1.62 V, 85 C) | Value |
 |---|---|
-| cascode drain of the weight-1 cell, switch in halves | 0.594 V |
-| cascode drain of the weight-8 cell, switch as one device | 0.625 V |
-| unit Vdsat | 0.304 V |
-| cascode Vdsat | 0.181 V |
-| headroom at the weight-1 cell | 110 mV (at least 100 mV) |
-| headroom at the weight-8 cell, switch as one device | 140 mV |
+| cascode drain of the weight-1 cell, switch in fingers | 0.647 V |
+| cascode drain of the weight-8 cell, switch as one device | 0.655 V |
+| unit Vdsat | 0.345 V |
+| cascode Vdsat | 0.187 V |
+| headroom at the weight-1 cell | 115 mV (at least 100 mV) |
+| headroom at the weight-8 cell, switch as one device | 123 mV |
 
-The weight-8 figure is the one of the earlier notes, and `test_headroom_matches_an_operating_point_of_the_whole_stack` still checks it against one operating point of the whole stack (200 ohm load, AMUX, weight-8 switch, cascode and eight units, gates at the VBN and VBC above) within 25 mV. `test_lowest_cell_headroom_matches_an_operating_point_of_the_whole_stack` does the same for the weight-1 cell with its switch in halves. At tt the lowest headroom is 384 mV and at ff 674 mV.
+`test_headroom_matches_an_operating_point_of_the_whole_stack` checks the weight-8 figure against one operating point of the whole stack (200 ohm load, AMUX, weight-8 switch, cascode and eight units, gates at the VBN and VBC above) within 25 mV. `test_lowest_cell_headroom_matches_an_operating_point_of_the_whole_stack` does the same for the weight-1 cell with its switch in fingers. At tt the lowest headroom is 395 mV and at ff 699 mV.
 
-The earlier notes (commit b539b09) record that a 20 um AMUX left only 0.551 V at the weight-8 drain with a 1 um switch, and that no unit overdrive of 0.25 V or more then fitted. That is why the AMUX is 40 um. It was not re-run with the present switch.
+The notes of commit b539b09 record that a 20 um AMUX left only 0.551 V at the weight-8 drain with a 1 um switch, and that no unit overdrive of 0.25 V or more then fitted. That is why the AMUX is 40 um. It was not run again with the present switch.
 
-The cascode gate at ss is 1.24 V, 0.38 V below AVDD. The IREF pin of a low-voltage cascode mirror sits at the unit's gate (0.86 V), so the 0.3 V row is expected to hold with room. That row is measured once the mirror exists.
+The cascode gate at ss is 1.36 V, 0.26 V below AVDD. The IREF pin of a low-voltage cascode mirror sits at the unit's gate (0.92 V), so the 0.3 V row on the IREF pin is expected to hold with room. The cascode gate is set by the mirror's own branch, whose headroom comes with the mirror.
 
 ## Switch pair
 
-Each cell of weight w has two steering switches of w x 1.25 um at 0.15 um (`switch_w_per_unit`, `switch_l`). The serializer changes a sub-DAC's data Ts/2 before the AMUX steers that sub-DAC to the output, so the cell has 2 ns at 250 MS/s to settle on the dump load. We treat the settling as one exponential, the settling pulse p(t) = exp(-(t + Ts)/tau) h(t) of "Analysis and Calibration for Wideband Times-2 Interleaved Current-Steering DACs", Section V-A, equations (10) to (16). The error left when the sub-DAC reaches the output is then the step times exp(-(Ts/2)/tau).
+Each cell of weight w has two steering switches of w x 3.0 um at 0.15 um (`switch_w_per_unit`, `switch_l`). The serializer changes a sub-DAC's data Ts/2 before the AMUX steers that sub-DAC to the output, so the cell has 2 ns at 250 MS/s to settle on the dump load. We treat the settling as one exponential, the settling pulse p(t) = exp(-(t + Ts)/tau) h(t) of "Analysis and Calibration for Wideband Times-2 Interleaved Current-Steering DACs", Section V-A, equations (10) to (16). The error left when the sub-DAC reaches the output is then the step times exp(-(Ts/2)/tau).
 
 ### Target
 
@@ -86,44 +88,44 @@ Tau is the sum of two time constants, each taken from ngspice operating points o
 - The common source of the pair (the cascode drains of the cell) is seen through the on switch's source resistance, 1 / (gm + gmbs + gds). Its capacitance holds the drain of the w cascodes, the sources of both switches with the on switch's gate-source and channel share (BSIM css plus the overlap cgso plus the junction capbs), and the share gds / (gm + gmbs + gds) of the capacitance under the cascode, since that node moves with the common source.
 - The sub-DAC output line is seen through the AMUX switch's source resistance with the 200 ohm load on its drain, (1 + gds R) / (gm + gmbs + gds). Its capacitance holds the drains of all the cells' switches on the line (63 units' worth, each cell taken at the larger of its on and off switch) and the sources of both AMUX switches on that line.
 
-Every weight is simulated, and the largest tau is taken. Both nodes were checked against an AC run at 100 MHz with the other node held (`test_node_resistance_and_capacitance_match_an_ac_run`, R and C within 10 %). The junction areas come from the 0.29 um diffusion that `kavit/sizing/devices.py` assumes, not from the drawn quad, in which the two switches share their source diffusion.
+Every weight is simulated, and the largest tau is taken. Both nodes were checked against an AC run at 100 MHz with the other node held (`test_node_resistance_and_capacitance_match_an_ac_run`, R and C within 10 %). The junction areas come from the 0.29 um diffusion that `kavit/sizing/devices.py` assumes, not from the drawn quad, in which the two switches share their source diffusion. The wiring of the unit array is left out: the extracted array adds about 13 fF to a weight-1 drain net and about 80 fF to a weight-8 one (`doc/cells.md`), which would take the common-source time constant of the weight-8 cell from about 10 ps to roughly 30 ps, still small against the 2 ns margin.
 
-Wider switches settle the common source faster but load the output line. The search ran over 0.84 to 4 um a unit, kept the widths that leave 100 mV of headroom at the lowest cell at ss, and took the least settling error at the worst corner. Below 1.25 um the narrow weight-1 halves lose headroom and settle slower, and above it the line takes over. The candidates on the final pass:
+Wider switches settle the common source faster but load the output line, and narrower ones lower the drain. The search ran over 0.84 to 4 um a unit and kept the widths that leave 100 mV of headroom at the lowest cell at ss and at which the stack still meets both impedance targets (the 10 MHz one with its 10 % margin) at that drain. It then took the least settling error at the worst corner. The candidates on the final pass, with the 2.9 / 2.5 um unit and the 1.09 / 0.25 um cascode:
 
-| Width a unit | Worst tau (ss) | Error after 2 ns | Headroom, weight-1 cell at ss |
-|---|---|---|---|
-| 0.84 um | 45.0 ps | 3.2e-18 LSB | 49 mV |
-| 1.00 um | 39.8 ps | 9.8e-21 LSB | 84 mV |
-| 1.25 um | 38.5 ps | 1.8e-21 LSB | 110 mV |
-| 1.50 um | 39.0 ps | 3.3e-21 LSB | 126 mV |
-| 2.00 um | 42.2 ps | 1.6e-19 LSB | 143 mV |
-| 2.50 um | 45.4 ps | 4.8e-18 LSB | 156 mV |
-| 3.00 um | 49.1 ps | 1.3e-16 LSB | 164 mV |
-| 4.00 um | 57.3 ps | 4.4e-14 LSB | 174 mV |
+| Width a unit | Worst tau (ss) | Error after 2 ns | Headroom at ss | Impedance at ss |
+|---|---|---|---|---|
+| 0.84 um | 44.6 ps | 2.1e-18 LSB | -6 mV | short |
+| 1.00 um | 38.9 ps | 3.0e-21 LSB | 31 mV | short |
+| 1.25 um | 37.2 ps | 2.7e-22 LSB | 59 mV | short |
+| 1.50 um | 37.5 ps | 4.4e-22 LSB | 76 mV | short |
+| 2.00 um | 40.6 ps | 2.6e-20 LSB | 93 mV | short |
+| 2.50 um | 44.2 ps | 1.3e-18 LSB | 106 mV | short |
+| 3.00 um | 48.1 ps | 5.4e-17 LSB | 115 mV | met |
+| 4.00 um | 56.5 ps | 2.7e-14 LSB | 125 mV | met |
 
-The chosen 1.25 um a unit gives:
+The chosen 3.0 um a unit gives:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| tau (weight-1 cell, the worst) | 29.6 ps | 38.5 ps | 22.7 ps |
-| common source: R, C, tau | 3.61 kohm, 3.69 fF, 13.3 ps | 4.02 kohm, 4.85 fF, 19.5 ps | 3.39 kohm, 3.25 fF, 11.0 ps |
-| output line: R, C, tau | 99.7 ohm, 163.1 fF, 16.3 ps | 104.7 ohm, 181.6 fF, 19.0 ps | 82.2 ohm, 141.9 fF, 11.7 ps |
-| tau / Ts | 0.0074 | 0.0096 | 0.0057 |
+| tau, worst weight | 40.5 ps (weight 8) | 48.1 ps (weight 4) | 31.8 ps (weight 8) |
+| common source: R, C, tau | 217 ohm, 48.1 fF, 10.5 ps | 464 ohm, 28.7 fF, 13.3 ps | 238 ohm, 42.9 fF, 10.2 ps |
+| output line: R, C, tau | 99.7 ohm, 300.8 fF, 30.0 ps | 104.7 ohm, 332.0 fF, 34.8 ps | 82.2 ohm, 262.7 fF, 21.6 ps |
+| tau / Ts | 0.010 | 0.012 | 0.008 |
 
-At ss the error of a full-scale step after 2 ns is 1.8e-21 LSB, far below the 0.05 LSB target, and the model reaches 0.5 LSB after 0.19 ns. We expect the settling row to be set by what the model leaves out rather than by this tau.
+At ss the error of a full-scale step after 2 ns is 5.4e-17 LSB, far below the 0.05 LSB target, and the model reaches 0.5 LSB after 0.23 ns. Every width in the search settles by many orders of magnitude, so the choice is set by headroom and impedance, and the settling row will be set by what the model leaves out rather than by this tau.
 
 ### Power loss
 
-Settling also lowers the tone power. With no data timing error (c+ = 2 on both sub-DACs), equation (13a) gives K0 = sinc(f/fs) + fs M(f) P(f). The code computes its power at f0 against the sinc alone. At f0 = 0.26 fs and tau/Ts = 0.3 this gives -0.983 dB, against the 1 dB of Section V-A (`test_power_loss_matches_section_v_a`, within 0.05 dB of -0.98). At the design's own worst tau (38.5 ps at ss) the settling term is 484 dB below the sinc at 0.26 fs, so the loss is 0 dB to double precision.
+Settling also lowers the tone power. With no data timing error (c+ = 2 on both sub-DACs), equation (13a) gives K0 = sinc(f/fs) + fs M(f) P(f). The code computes its power at f0 against the sinc alone. At f0 = 0.26 fs and tau/Ts = 0.3 this gives -0.983 dB, against the 1 dB of Section V-A (`test_power_loss_matches_section_v_a`, within 0.05 dB of -0.98). At the design's own worst tau (48.1 ps at ss) the settling term is 393 dB below the sinc at 0.26 fs, so the loss is 0 dB to double precision.
 
 ### Gate bound of the switch
 
-The switch-driver crossing must keep a switch on. The bound for the `switch` bench row is the lowest gate voltage at which one weight-8 switch alone carries eight unit currents, with its source at the lowest cascode drain that keeps the unit and the cascode saturated (unit Vdsat plus cascode Vdsat at that corner) and its drain on the output line.
+The switch-driver crossing must keep a switch on. The bound for the `switch` bench row is the lowest gate voltage at which one weight-8 switch alone, as its 16 drawn fingers, carries eight unit currents, with its source at the lowest cascode drain that keeps the unit and the cascode saturated (unit Vdsat plus cascode Vdsat at that corner) and its drain on the output line.
 
 | Corner | Source | Drain (line) | Lowest gate |
 |---|---|---|---|
-| tt (1.80 V, 27 C) | 0.404 V | 0.870 V | 1.258 V |
-| ss (1.62 V, 85 C) | 0.484 V | 0.681 V | 1.384 V |
-| ff (1.98 V, -40 C) | 0.317 V | 1.083 V | 1.098 V |
+| tt (1.80 V, 27 C) | 0.442 V | 0.870 V | 1.262 V |
+| ss (1.62 V, 85 C) | 0.532 V | 0.682 V | 1.398 V |
+| ff (1.98 V, -40 C) | 0.344 V | 1.083 V | 1.125 V |
 
-The ss bound is the largest, 1.384 V or 0.24 V below DVDD at ss. `test_gate_bound_carries_eight_units` puts the switch at that gate voltage and finds eight unit currents within 2 %.
+The ss bound is the largest, 1.398 V or 0.22 V below DVDD at ss, and the row `switch_gate_cross` holds the crossing at 1.40 V or more. `test_gate_bound_carries_eight_units` puts the switch at that gate voltage and finds eight unit currents within 2 %.
