@@ -65,8 +65,8 @@ Severity is taken from the failing case alone:
      - The guard-ring check must fail on a missing GDS, so running it in CI before the ring is drawn fails every landing.
      - medium
      - The check runs in CI as the command of the guard_ring_gap fault, which is added with the ring.
-     - The fault's signoff item, and the checker's own tests on rings drawn in the test.
-     - open: not built yet (``kavit:cell:guard_ring``, ``kavit:fault:guard_ring_gap``)
+     - The ``guard_ring_gap`` fault in ``signoff run signoff/kavit_dac.toml``: ``python -m kavit.check guard_ring`` on ``kavit_unit_array`` passes on the clean copy and prints its widest gap on the patched one. The checker's own tests in ``tests/test_guard_ring.py`` draw their rings inside the test.
+     - covered
    * - DR9
      - make mc, about 18 CPU hours, does not fit one piece of work.
      - low
@@ -77,8 +77,8 @@ Severity is taken from the failing case alone:
      - Two unit arrays mirrored about the block's centre line turn a linear gradient across that line into a gain error (2 % gives -37.7 dBc at 0.4 fs). Mismatch samples hold no gradient, so every row passes.
      - high
      - One array holds both sub-DACs interleaved. Their 63-unit centroids agree within a twentieth of a pitch, and the two one-unit cells sit either side of the centre.
-     - The unit array's own check, with a planted arrangement whose A and B centroids are a pitch apart.
-     - open: not built yet (``kavit:cell:unit_array``)
+     - ``tests/test_unit_array.py``: the committed arrangement passes ``kavit.check.arrangement``, the case ``tests/cases/arrangement_sub_dacs_one_pitch_apart.txt`` fails it, and the generator refuses an arrangement that fails.
+     - covered
    * - R2-2
      - Resampling at 64 points per Ts (62.5 ps) misreads edge errors of 30 to 40 ps. A 40 ps edge error that truly gives -38.0 dBc reads -42.2 dBc at one grid offset and passes.
      - high
@@ -95,8 +95,8 @@ Severity is taken from the failing case alone:
      - A switch pair drawn with its drivers puts DVDD devices beside the steering switches, on the analog side of the N-well ring. DRC, LVS and extraction pass, and a ring check that tests closure only passes.
      - high
      - switch_pair is the steering quad alone, and switch_driver is a primitive of its own in the DVDD strip. The guard-ring check also fails on a DVDD device on the analog side of the ring.
-     - So far, the drc, lvs and pex items of ``kavit_switch_pair_w1`` to ``_w8`` and ``kavit_switch_driver`` in ``signoff run signoff/kavit_dac.toml``: LVS matches each switch pair to a schematic of its two nfets alone, and the driver, with its pfets on DVDD, is a cell of its own. Still to come: the guard-ring check's own case with one driver moved inside the ring.
-     - partly covered: the cells are split, the ring check is open (``kavit:cell:guard_ring``)
+     - So far, the drc, lvs and pex items of ``kavit_switch_pair_w1`` to ``_w8`` and ``kavit_switch_driver`` in ``signoff run signoff/kavit_dac.toml``: LVS matches each switch pair to a schematic of its two nfets alone, and the driver, with its pfets on DVDD, is a cell of its own. ``tests/test_guard_ring.py`` places a switch driver inside an N-well ring and the ring check fails. The block's own N-well ring around the DVDD strip comes with the block.
+     - partly covered: cells split and ring check tested, the block's ring is not built yet (``kavit:cell:subdac``, ``kavit:cell:amux``)
 
 Probe of the image read-out
 ---------------------------
