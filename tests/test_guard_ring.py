@@ -412,7 +412,7 @@ def test_device_outside_the_ring_fails(tmp_path):
 
 
 # CHECK: A RING AROUND ABUTTED CELLS THAT HAVE TAP RINGS OF THEIR OWN
-def array_with_ring(path, generator):
+def array_with_ring(path, generator, edit=None):
     layout = db.Layout()
     layout.dbu = pdk.DBU
     unit = unit_source.draw(layout)
@@ -422,6 +422,8 @@ def array_with_ring(path, generator):
                                 db.Vector(0, box.height()), 3, 2))
     shapes = Shapes()
     ring = generator.ring(shapes, db.Box(0, 0, 3 * box.width(), 2 * box.height()), "ptap", "VSS")
+    if edit:
+        edit(shapes, ring)
     shapes.write(layout, top)
     layout.write(str(path))
     return ring
@@ -431,6 +433,13 @@ def test_ring_around_cells_with_their_own_taps(tmp_path):
     array_with_ring(tmp_path / "array.gds", guard_ring)
     result = run(tmp_path / "array.gds", "ptap", cell="array_test")
     assert result.ok, result.failed
+
+
+def test_one_grid_step_gap_around_cells_with_their_own_taps(tmp_path):
+    """The outside reaches the cells' own taps through the gap, and the gap is still measured in the ring."""
+    array_with_ring(tmp_path / "array.gds", guard_ring, edit=cut(bottom_cut(2000, 5)))
+    result = run(tmp_path / "array.gds", "ptap", cell="array_test")
+    assert "open, widest gap 0.005 um" in failures(result, "P+ tap")[0]
 
 
 # CHECK: INPUTS THAT CANNOT BE CHECKED

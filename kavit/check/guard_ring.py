@@ -322,12 +322,10 @@ def loop(result, name, obstacles, region):
         result.add(False, f"{name}: no closed ring around the {'region' if region else 'cell content'}")
     else:
         text = f"{name}: open, widest gap {um(gap)} (limit {GAP_LIMIT:.3f} um)"
-        if len(state.touched) > 1 and region:
-            text += (f"; {len(state.touched)} pieces face the region, and a tap of this kind between the region "
-                     "and the ring counts as a piece")
-        elif len(state.touched) > 1:
-            text += (f"; {len(state.touched)} pieces face the outside, and a tap of this kind outside the ring "
-                     "counts as a piece (give --around)")
+        if len(state.touched) > 1:
+            side, others = ("region", "between the region and the ring") if region else ("outside", "outside the ring")
+            text += (f"; {len(state.touched)} pieces face the {side}, where a closed ring leaves one "
+                     f"(the others are reached through a gap or lie {others})")
         result.add(False, text)
     return None
 
