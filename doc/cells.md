@@ -187,3 +187,91 @@ The `switch` bench (`benches/switch.sp`) drives the extracted weight-8 pair from
 | lowest drain that keeps unit and cascode saturated | 0.404 V | 0.484 V | 0.317 V |
 
 The figures come from `signoff run signoff/kavit_dac.toml -v` and `signoff sim signoff/kavit_dac.toml switch --schematic` on commit 585e02b on 2026-12-19. The row is met with 155 mV to spare at ss. The common source stays above the two Vdsat of unit and cascode at every corner, so the cell's current does not dip while the switches cross. The ideal current source at CS leaves out the cascode's own capacitance and any recovery of the unit.
+
+## Guard rings
+
+`ring(shapes, inner, kind, net)` in `kavit/layout/guard_ring.py` draws a closed ring around the box `inner` (nm) into a `Shapes` and returns a `Ring` of boxes. A `ptap` ring is a P+ tap under psdm, normally tied to VSS. An `nwell` ring is an N-well with an N+ tap under nsdm, normally tied to AVDD. Both kinds carry li1 and met1 all round and a met1 label of the net (68/5) at the middle of the bottom side.
+
+| Loop | Layer | Width |
+|---|---|---|
+| tap | 65/44 | 0.41 um |
+| implant | psdm 94/20 or nsdm 93/44 | 0.66 um |
+| N-well, nwell ring only | 64/20 | 0.84 um |
+| li1 | 67/20 | 0.33 um |
+| met1 | 68/20 | 0.29 um |
+
+The licons sit on the middle line of the tap at a pitch of exactly 0.34 um, on all four sides and on the four corners. The tap and li1 enclose each licon by their along-run enclosures (0.12 um for licon.7, 0.08 um for li.5) on both sides across the ring, so a corner contact needs no pad. To keep the pitch exact, the ring rounds each side of its middle line up to a whole number of pitches, which adds up to 0.335 um in each direction, and the slack goes into the inner clearance. The mcons sit on the same line at 0.36 um or a little more, corners included.
+
+The tap keeps a clearance to the two free boxes that the ring returns, 0.505 um for a ptap ring and 1.485 um for an nwell ring, on both sides. The caller may draw anything inside `Ring.inside`, which holds `inner`, and outside `Ring.outer`. The kit's spacings then hold for diffusion, tap, poly, gates, poly contacts, licon, NPC, li1, mcon, met1, both implants and the N-well. For a ptap ring the clearance is set by the 0.38 um implant spacing (nsd.2) beyond the 0.125 um implant enclosure of the tap, and for an nwell ring by the 1.27 um well spacing (nwell.2a) beyond the 0.215 um well enclosure of the tap. Resistor, high-voltage and deep N-well layers are not covered. Rings nest directly, since each keeps its clearance outside too.
+
+| Field of `Ring` | Box |
+|---|---|
+| `outer` | the caller may draw anything outside it |
+| `inside` | the caller may draw anything inside it, and it holds `inner` |
+| `tap_outer`, `tap_inner` | outer and inner edges of the tap |
+| `metal_outer`, `metal_inner` | outer and inner edges of the met1 loop, for straps that join the ring |
+
+### Signoff
+
+The generator was run through `signoff run CONFIG --only drc,lvs,pex,faults` on commit 390b215 on 2026-12-19, where CONFIG was a temporary configuration in `build/` with eight test cells, each schematic a SPICE subcircuit. The generator is the same as on 635af32. Neither the configuration nor the GDS was kept.
+
+| Test cell | Ring | Region inside | Outer box | drc | lvs | pex |
+|---|---|---|---|---|---|---|
+| small | ptap | 0.005 x 0.005 um | 9.73 um2 | pass | no device | pass |
+| middle | ptap | 3.0 x 2.0 um | 30.13 um2 | pass | no device | pass |
+| long | ptap | 22.335 x 3.325 um | 155.86 um2 | pass | no device | pass |
+| small | nwell | 0.005 x 0.005 um | 45.97 um2 | pass | no device | pass |
+| middle | nwell | 3.0 x 2.0 um | 86.79 um2 | pass | no device | pass |
+| long | nwell | 22.335 x 3.325 um | 297.46 um2 | pass | no device | pass |
+| nfet 1.0 / 0.5 um | ptap | the nfet | 18.55 um2 | pass | pass | pass |
+| nfet 1.0 / 0.5 um | ptap inside nwell | the nfet | 129.25 um2 | pass | pass | pass |
+
+The drc check ran KLayout's deck and Magic on every cell. Signoff's lvs refuses a schematic without a device, so a ring alone is checked for drc and pex only, and the two cells with an nfet carry the lvs run.
+
+### The check
+
+    python -m kavit.check guard_ring GDS --cell CELL --kind ptap|nwell --net NET [--around X0,Y0,X1,Y1] [--dvdd-cells A,B]
+
+The check reads the GDS with gdstk, not with klayout.db, so that a generator bug is not repeated in it. It prints one line for each rule and a last line that ends in PASS or FAIL.
+
+| Exit | Meaning |
+|---|---|
+| 0 | every rule passed |
+| 1 | a rule failed |
+| 2 | the check cannot run, because of a bad argument, a missing file, a file that gdstk cannot read, a missing cell, a reference to a missing cell or a shape that is not Manhattan |
+| 3 | internal error |
+
+| Rule | Limit |
+|---|---|
+| the ring's tap (tap under psdm and off the N-well for ptap, tap under nsdm inside the N-well for nwell) is one closed loop | no gap, the widest gap is reported |
+| for an nwell ring, the N-well is one closed loop as well | no gap, the widest gap is reported |
+| largest distance along the ring's middle line between neighbouring licons that sit on the ring's tap under li1 | 0.35 um, which is the 0.34 um pitch plus two 5 nm grid steps |
+| the met1 that the ring's licons reach through li1 and mcon carries a text of NET (68/5, 68/16 or 68/20) and no other text | |
+| without `--around`, every diffusion and poly shape of the cell lies inside the ring | |
+| for an nwell ring, no instance of a DVDD cell at any depth overlaps the ring or its inside | `kavit_switch_driver` unless `--dvdd-cells` names the cells |
+
+Without `--around` the ring is the outermost tap of its kind in the cell. A flood from outside the cell must meet exactly one tap piece, and that piece must enclose some free space. With `--around` the flood starts in the box and must meet exactly one piece, which it cannot get past. Every other tap of the kind inside the ring must then lie inside the box. The box is needed where taps of the kind lie outside the ring, as they will around the N-well ring with the DVDD strip beside it.
+
+When the ring is open, the tap pieces are grown by squares until the ring closes, and twice the least growth is reported as the widest gap, to 1 nm. A gap of one 5 nm grid step fails, two gaps of 0.5 and 1.2 um report 1.200 um in either order, and a missing side reports its own length. Without `--around` the growth is measured against the hole that the pieces facing the outside outline, set in by their thinnest side, so the cells inside with taps of their own do not close the gap.
+
+The check has these limits:
+
+- Contacts are measured only along a rectangular ring, and any other ring fails with its contacts not measured.
+- Taps are found by their layers. The net is followed through li1, mcon and met1 only, so a label on met2 does not count.
+- A DVDD device drawn flat, not as an instance of a listed cell, is not seen.
+- When other taps of the kind sit close to an open ring, the figure can be the distance to them rather than the gap. The verdict is a fail in either case.
+
+The tap rings of `kavit_unit_source` and the switch pairs are substrate ties and skip their corners. The check reads 0.665 um between the corner contacts of `kavit_unit_source`, 0.620 um for `kavit_switch_pair_w1` and 0.710 um for `kavit_switch_pair_w8`, so it is meant for the guard rings of this generator and not for those cells.
+
+### Planted fault
+
+`tests/faults/guard_ring_gap.patch` removes the left side of every ring in the generator, with its tap, implant, N-well, li1, met1 and contacts. The `guard_ring_gap` entry of `signoff/kavit_dac.toml` is added with the unit array. For a unit array cell named `kavit_unit_array`, it reads:
+
+    [[fault]]
+    name = "guard_ring_gap"
+    patch = "tests/faults/guard_ring_gap.patch"
+    build = "make build"
+    command = ".venv/bin/python -m kavit.check guard_ring build/gds/kavit_unit_array.gds --cell kavit_unit_array --kind ptap --net VSS"
+    says = "widest gap"
+
+A closed ring prints no gap figure, so `widest gap` appears only when the ring is open. An entry of the same form on the temporary configuration above passed in the run named there. Its build redrew the test cells, and its command checked the ptap ring around the 3.0 x 2.0 um region, which read `open, widest gap 3.330 um` on the patched copy, the height of the ring's hole. `tests/test_guard_ring.py` applies the patch to a copy of the generator and checks that rings drawn with it fail, alone and around a 3 x 2 array of `kavit_unit_source`.
