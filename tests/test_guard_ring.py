@@ -398,6 +398,31 @@ def test_driver_outside_fails_without_region(tmp_path):
     assert "2 pieces face the outside" in failures(result, "N+ tap")[0]
 
 
+@pytest.mark.parametrize("inside, ok", [(True, False), (False, True)])
+def test_rotated_array_of_drivers(tmp_path, inside, ok):
+    """Two drivers turned by 90 degrees in one array instance, both inside or both outside the ring."""
+    layout = db.Layout()
+    layout.dbu = pdk.DBU
+    driver = switch_driver.draw(layout)
+    top = layout.create_cell("ring_test")
+    shapes = Shapes()
+    ring = guard_ring.ring(shapes, db.Box(0, 0, 12000, 4000), "nwell", "AVDD")
+    shapes.write(layout, top)
+    turned = driver.bbox().transformed(db.Trans(db.Trans.R90))
+    step = turned.width() + 1000
+    if inside:
+        x, y = ring.inside.left - turned.left, ring.inside.bottom - turned.bottom
+    else:
+        x, y = ring.outer.right + D(pdk.NWELL_SPACE) - turned.left, ring.outer.bottom - turned.bottom
+    top.insert(db.CellInstArray(driver.cell_index(), db.Trans(db.Trans.R90, x, y), db.Vector(step, 0),
+                                db.Vector(0, 0), 2, 1))
+    layout.write(str(tmp_path / "ring.gds"))
+    result = run(tmp_path / "ring.gds", "nwell", around=(0, 0, 12, 4))
+    assert result.ok == ok, result.failed
+    if inside:
+        assert len(failures(result, "dvdd:")) == 2
+
+
 def test_other_dvdd_cell_names(tmp_path):
     ring_with_driver(tmp_path / "ring.gds", inside_ring)
     result = run(tmp_path / "ring.gds", "nwell", dvdd_cells=("kavit_clock_buffer",))
