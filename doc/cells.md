@@ -261,7 +261,7 @@ The check has these limits:
 - A DVDD device drawn flat, not as an instance of a listed cell, is not seen.
 - When other taps of the kind sit close to an open ring, the figure can be the distance to them rather than the gap. The verdict is a fail in either case.
 
-The tap rings of `kavit_unit_source` and the switch pairs are substrate ties and skip their corners. The check reads 0.665 um between the corner contacts of `kavit_unit_source`, 0.620 um for `kavit_switch_pair_w1` and 0.710 um for `kavit_switch_pair_w8`, so it is meant for the guard rings of this generator and not for those cells.
+The tap rings of `kavit_unit_source` and the switch pairs are substrate ties and skip their corners. `python -m kavit.check guard_ring build/gds/CELL.gds --cell CELL --kind ptap --net VSS` on commit 2120b4c on 2026-12-19 reads 0.665 um between the corner contacts of `kavit_unit_source`, 0.620 um for `kavit_switch_pair_w1` and 0.710 um for `kavit_switch_pair_w8`, and passes the rest. The check is meant for the guard rings of this generator and not for those cells.
 
 ### Planted fault
 
