@@ -398,6 +398,31 @@ def test_driver_outside_fails_without_region(tmp_path):
     assert "2 pieces face the outside" in failures(result, "N+ tap")[0]
 
 
+@pytest.mark.parametrize("inside, ok", [(True, False), (False, True)])
+def test_rotated_array_of_drivers(tmp_path, inside, ok):
+    """Two drivers turned by 90 degrees in one array instance, both inside or both outside the ring."""
+    layout = db.Layout()
+    layout.dbu = pdk.DBU
+    driver = switch_driver.draw(layout)
+    top = layout.create_cell("ring_test")
+    shapes = Shapes()
+    ring = guard_ring.ring(shapes, db.Box(0, 0, 12000, 4000), "nwell", "AVDD")
+    shapes.write(layout, top)
+    turned = driver.bbox().transformed(db.Trans(db.Trans.R90))
+    step = turned.width() + 1000
+    if inside:
+        x, y = ring.inside.left - turned.left, ring.inside.bottom - turned.bottom
+    else:
+        x, y = ring.outer.right + D(pdk.NWELL_SPACE) - turned.left, ring.outer.bottom - turned.bottom
+    top.insert(db.CellInstArray(driver.cell_index(), db.Trans(db.Trans.R90, x, y), db.Vector(step, 0),
+                                db.Vector(0, 0), 2, 1))
+    layout.write(str(tmp_path / "ring.gds"))
+    result = run(tmp_path / "ring.gds", "nwell", around=(0, 0, 12, 4))
+    assert result.ok == ok, result.failed
+    if inside:
+        assert len(failures(result, "dvdd:")) == 2
+
+
 def test_other_dvdd_cell_names(tmp_path):
     ring_with_driver(tmp_path / "ring.gds", inside_ring)
     result = run(tmp_path / "ring.gds", "nwell", dvdd_cells=("kavit_clock_buffer",))
@@ -412,7 +437,7 @@ def test_device_outside_the_ring_fails(tmp_path):
 
 
 # CHECK: A RING AROUND ABUTTED CELLS THAT HAVE TAP RINGS OF THEIR OWN
-def array_with_ring(path, generator):
+def array_with_ring(path, generator, edit=None):
     layout = db.Layout()
     layout.dbu = pdk.DBU
     unit = unit_source.draw(layout)
@@ -422,6 +447,8 @@ def array_with_ring(path, generator):
                                 db.Vector(0, box.height()), 3, 2))
     shapes = Shapes()
     ring = generator.ring(shapes, db.Box(0, 0, 3 * box.width(), 2 * box.height()), "ptap", "VSS")
+    if edit:
+        edit(shapes, ring)
     shapes.write(layout, top)
     layout.write(str(path))
     return ring
@@ -455,6 +482,12 @@ def test_labels_inside_placed_cells_are_not_the_rings_net(tmp_path):
     layout.write(str(tmp_path / "shorted.gds"))
     result = run(tmp_path / "shorted.gds", "ptap", cell="tied_test")
     assert failures(result, "net:") == ["net: the ring's met1 carries VSS and also VBN"]
+
+def test_one_grid_step_gap_around_cells_with_their_own_taps(tmp_path):
+    """The outside reaches the cells' own taps through the gap, and the gap is still measured in the ring."""
+    array_with_ring(tmp_path / "array.gds", guard_ring, edit=cut(bottom_cut(2000, 5)))
+    result = run(tmp_path / "array.gds", "ptap", cell="array_test")
+    assert "open, widest gap 0.005 um" in failures(result, "P+ tap")[0]
 
 
 # CHECK: INPUTS THAT CANNOT BE CHECKED
