@@ -108,10 +108,11 @@ class Nfet:
 
     Strips run source, drain, source, ... from the left. The gates join in a poly bar on gate_side
     ("bottom" or "top"). The strips of the kind named by crossing leave the device across that bar in
-    li1, so the poly contacts sit beside the strips of the other kind.
+    li1, so the poly contacts sit beside the strips of the other kind. contact_space (nm) holds the poly
+    contacts at least that far from the diffusion, which a pfet under psdm needs (licon.9).
     """
 
-    def __init__(self, width, length, fingers, gate_side="bottom", crossing="source"):
+    def __init__(self, width, length, fingers, gate_side="bottom", crossing="source", contact_space=0):
         fingers = check_size(width, length, fingers)
         if gate_side not in ("bottom", "top"):
             raise ValueError(f"gate_side must be bottom or top, got {gate_side!r}")
@@ -149,13 +150,15 @@ class Nfet:
             top = min(-D(pdk.POLY_LICON_DIFF_SPACE),
                       -D(pdk.NPC_GATE_SPACE) - npc,
                       self.strip_bottom - D(pdk.LI_SPACE),
-                      self.contacts[0] - D(pdk.LICON_NPC_SPACE) - npc)
+                      self.contacts[0] - D(pdk.LICON_NPC_SPACE) - npc,
+                      -contact_space)
             self.gate_contact_y = top - licon
         else:
             self.gate_contact_y = max(self.finger_width + D(pdk.POLY_LICON_DIFF_SPACE),
                                       self.finger_width + D(pdk.NPC_GATE_SPACE) + npc,
                                       self.strip_top + D(pdk.LI_SPACE),
-                                      self.contacts[-1] + licon + D(pdk.LICON_NPC_SPACE) + npc)
+                                      self.contacts[-1] + licon + D(pdk.LICON_NPC_SPACE) + npc,
+                                      self.finger_width + contact_space)
 
         # Poly bar, NPC and li1 pads
         contact_xs = [self.strips[i] for i in self.contact_strips]
