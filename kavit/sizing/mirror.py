@@ -304,6 +304,37 @@ def size(inputs, work="build/sizing", jobs=2, log=print):
     return Mirror(sizes, result)
 
 
+# NETLIST CHECK
+def netlist_deck(mirror_netlist, unit_netlist, inputs, corner):
+    """The mirror's netlist with the reference units as kavit_unit_source instances, REF on VBN, IREF ideal."""
+    for path in (mirror_netlist, unit_netlist):
+        if not Path(path).is_file():
+            raise SizingError(f"netlist not found: {path}")
+    process, vdd, temp = spice.corner(corner)
+    iref = reference_current(inputs["unit_current_ua"] * 1e-6, inputs["ref_units"])
+    lines = [f"cascode mirror {Path(mirror_netlist).name} at {corner}", spice.library_line(process),
+             f".include {Path(unit_netlist).resolve()}", f".include {Path(mirror_netlist).resolve()}",
+             f".temp {temp}", f"Vavdd avdd 0 {vdd}", f"Iref avdd vbn {iref}",
+             *[f"Xref{index} vbn vbn vbc 0 kavit_unit_source" for index in range(inputs["ref_units"])],
+             "Xmirror vbn vbc avdd 0 kavit_cascode_mirror",
+             ".control", "set num_threads=1", "op",
+             "let vbc = v(vbc)", "let vbn = v(vbn)", "let node = v(xref0.x)", "let avdd_ua = -i(vavdd) * 1e6",
+             "print vbc vbn node avdd_ua", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def check_netlist(mirror_netlist, unit_netlist, inputs, work, jobs=2):
+    """VBC, VBN, the reference units' node and the AVDD current (IREF included) at every corner."""
+    inputs = check_inputs(inputs)
+
+    def one(corner):
+        deck_text = netlist_deck(mirror_netlist, unit_netlist, inputs, corner)
+        return spice.run(deck_text, Path(work) / corner, expect=("vbc", "vbn", "node", "avdd_ua"))
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        return dict(zip(CORNERS, pool.map(one, CORNERS)))
+
+
 # SIZES FILE LINES
 def size_lines(mirror):
     return [f"{name} = {value}\n" for name, value in mirror.sizes.items()]
@@ -318,9 +349,19 @@ def main(argv=None):
     parser.add_argument("--sizes", default=str(SIZES_FILE))
     parser.add_argument("--work", default="build/sizing")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--check", metavar="NETLIST", help="run this netlist of the mirror instead of the sizing")
+    parser.add_argument("--unit", default="build/netlist/kavit_unit_source.spice")
     args = parser.parse_args(argv)
     try:
-        mirror = size(read_inputs(args.sizes), args.work, args.jobs)
+        inputs = read_inputs(args.sizes)
+        if args.check:
+            figures = check_netlist(args.check, args.unit, inputs, Path(args.work) / "mirror_check", args.jobs)
+            for corner, values in figures.items():
+                print(f"{corner}: VBC {values['vbc']:.4f} V (sizing {inputs[f'{corner}_vbc_v']:.4f} V), "
+                      f"VBN {values['vbn']:.4f} V, node {values['node']:.4f} V "
+                      f"(sizing {inputs[f'{corner}_node_v']:.4f} V), AVDD {values['avdd_ua']:.2f} uA")
+            return 0
+        mirror = size(inputs, args.work, args.jobs)
     except (spice.SpiceError, SizingError, ValueError) as exc:
         print(f"mirror sizing failed: {exc}", file=sys.stderr)
         return 1
