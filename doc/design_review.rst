@@ -47,8 +47,8 @@ Severity is taken from the failing case alone:
      - A stacked diode cascode reference puts the IREF pin and the cascode gate above a 1.62 V supply at ss, and the cascode drain has no room for two Vdsat. The ideal IREF source of the benches hides both, so a signed-off block could fail on silicon.
      - high
      - Low-voltage cascode bias. The sizing code solves the unit overdrive, the cascode and the AMUX width together at ss, with 100 mV above both Vdsat.
-     - ``test_headroom_matches_an_operating_point_of_the_whole_stack`` in ``tests/test_sizing.py`` and ``test_lowest_cell_headroom_matches_an_operating_point_of_the_whole_stack`` in ``tests/test_switch_sizing.py`` (the ss headroom of the weight-8 and the weight-1 cell against one operating point of each whole stack), figures in ``doc/sizing.md``. The IREF pin row of the ``bias`` bench comes with the cascode mirror.
-     - partly covered: sizing done, IREF pin row open (``kavit:cell:cascode_mirror``)
+     - ``test_headroom_matches_an_operating_point_of_the_whole_stack`` in ``tests/test_sizing.py`` and ``test_lowest_cell_headroom_matches_an_operating_point_of_the_whole_stack`` in ``tests/test_switch_sizing.py`` (the ss headroom of the weight-8 and the weight-1 cell against one operating point of each whole stack), figures in ``doc/sizing.md``. The rows ``iref_margin`` (AVDD less the IREF pin, at least 0.3 V) and ``bias_headroom`` (at most 0.1 LSB for 100 mV less at a weight-8 cell's switch drain) of the ``bias`` bench, on the extracted mirror, array and switch pair at tt, ss and ff in ``signoff run signoff/kavit_dac.toml``.
+     - covered
    * - DR6
      - With a wildcard row ``kavit_dac:*`` on the pending list, a met dnl row that later reads 0.31 LSB at ss is covered and CI passes.
      - high
