@@ -1,4 +1,4 @@
-# Sizing of the unit current source and switch pair
+# Sizing of the unit current source, switch pair and bias
 
 Each sub-DAC sinks 1 mA through 63 unit sources, so the unit carries 15.873 uA. The unit is an `nfet_01v8` current source under an `nfet_01v8` cascode. Its area is set by the DNL limit and its cascode by the output impedance that INL and PSRR need. Both must fit under the cascode drain at ss, where the AMUX and switch gates sit at DVDD = 1.62 V.
 
@@ -129,3 +129,52 @@ The switch-driver crossing must keep a switch on. The bound for the `switch` ben
 | ff (1.98 V, -40 C) | 0.344 V | 1.083 V | 1.125 V |
 
 The ss bound is the largest, 1.398 V or 0.22 V below DVDD at ss, and the row `switch_gate_cross` holds the crossing at 1.40 V or more. `test_gate_bound_carries_eight_units` puts the switch at that gate voltage and finds eight unit currents within 2 %.
+
+## Bias
+
+The two reference units of the array (`ref_units` = 2) carry IREF, so IREF is twice the unit current, 31.746 uA. IREF enters the array's REF port, which is tied to VBN at the level above, so the reference stacks are diode-connected and the IREF pin sits at the unit gate. `kavit_cascode_mirror` sets VBC from a branch of its own:
+
+- a copy device of the unit's size (2.9 / 2.5 um) with its gate on VBN sinks one unit current from a pfet diode on AVDD,
+- a second pfet of the same size sources that current into the VBC branch,
+- the VBC branch is a diode-connected replica of the cascode (1.09 / 0.25 um) on top of a bottom device whose gate is also on VBC. The bottom device sits in triode and sets the replica's source at the node voltage that the units need under their cascodes.
+
+The copy device has no cascode. With a cascode on VBC it would copy the unit current more exactly, but VBC = 0 would then be a second operating point in which no branch carries current. The copy device alone conducts as soon as IREF lifts VBN. Its drain sits 0.3 to 0.55 V above a unit's node, so it carries 3 to 5 % more than a unit.
+
+The bottom device has the unit's length, so that its current factor follows the unit's over the corners. Its width was searched against the VBC that the unit sizing asks for at each corner (`tt_vbc_v`, `ss_vbc_v`, `ff_vbc_v`), first from 0.42 um to 2.42 um in steps of 0.2 um, then in steps of 0.01 um within one coarse step of the best. The width with the least error at the worst corner was taken, and the sizing stops if that error exceeds 20 mV or the width lies on the edge of the search. The pfets are 0.5 um long, in fingers of 5 um. The narrowest of 5, 10, 20 and 40 um that keeps 100 mV between its Vds and its Vdsat at ss, with its drain at `ss_vbc_v` plus the 20 mV allowed, was taken. It has only AVDD - VBC, about 0.27 V, to work with.
+
+| Device | W / L | Key |
+|---|---|---|
+| copy | 2.9 / 2.5 um | `unit_w`, `unit_l` |
+| pfet diode and pfet source | 20.0 / 0.5 um each, 4 fingers | `mirror_pfet_w`, `mirror_pfet_l`, `mirror_pfet_nf` |
+| cascode replica | 1.09 / 0.25 um | `cas_w`, `cas_l` |
+| bottom device | 0.98 / 2.5 um | `mirror_bottom_w`, `mirror_bottom_l` |
+
+Each candidate was simulated as the whole bias, with the two reference stacks, IREF as an ideal source, the copy, the pfets and the replica. A plain diode from VSS fed with one unit current was simulated beside it for comparison. Its 0.42 um width and its length of 1.3 um were chosen to meet VBC at tt.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| VBC asked by the unit sizing | 1.270 V | 1.358 V | 1.185 V |
+| VBC of the mirror | 1.274 V | 1.353 V | 1.189 V |
+| VBC of the plain diode | 1.267 V | 1.409 V | 1.154 V |
+| node under the reference cascodes | 0.343 V | 0.396 V | 0.278 V |
+| unit Vdsat + 50 mV | 0.340 V | 0.391 V | 0.279 V |
+| VBN, the IREF pin | 0.903 V | 0.924 V | 0.885 V |
+| copy current | 16.50 uA | 16.35 uA | 16.70 uA |
+| VBC branch current | 15.55 uA | 14.98 uA | 16.01 uA |
+| pfet source, Vds - Vdsat | 0.411 V | 0.139 V | 0.691 V |
+
+The replica holds VBC within 5 mV of the unit sizing's at every corner, where the plain diode is 51 mV high at ss and 31 mV low at ff. At ss a VBC 51 mV high takes the node up by about as much, which leaves the cascode of the weight-1 cell about 20 mV above its Vdsat instead of 69 mV. The IREF pin is 0.70 V below AVDD at ss, well clear of the 0.3 V row.
+
+### Supply current
+
+AVDD carries both sub-DACs' full scale (1 mA through the output loads and 1 mA through the dump loads), IREF and the mirror's two branches. DVDD carries the dynamic current of the drivers and the clock buffer, which are not characterised yet. We take a placeholder of 0.3 mA at 1.8 V for it and scale it with the supply, as a C V f current scales.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| AVDD | 2.064 mA | 2.063 mA | 2.064 mA |
+| DVDD, placeholder | 0.300 mA | 0.270 mA | 0.330 mA |
+| total | 2.364 mA | 2.333 mA | 2.394 mA |
+
+The sizing stops if the total at tt exceeds 3 mA, a quarter below the 4 mA of the specification. The estimate is only as good as the DVDD placeholder, which must be replaced by the characterised figure of the drivers and the clock buffer.
+
+These figures come from `.venv/bin/python -m kavit.sizing.mirror`, which runs the mirror step alone on the figures of `kavit/sizes.toml`, on commit e0e5825 on 2026-12-20 (six ngspice runs, about 50 s on two cores). `python -m kavit.sizing` calls the same step after the switch sizing and writes its lines into the sizes file, but the whole sizing was not run again for it. `test_sizes_file_is_what_the_sizing_writes` runs the mirror step on the file's figures and writes the whole file again with `write_sizes`, which must give the committed file exactly.
