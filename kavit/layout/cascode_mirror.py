@@ -228,13 +228,13 @@ def draw(layout, sizes=None):
 
     # Sources out to the rings' li1
     avdd = nwell.tap_inner.top + guard_ring.TAP_HALF
-    for device_, dx in pfets.sources:
-        for index, x in enumerate(device_.strips):
-            if device_.kind(index) == "source":
-                strip_li(shapes, device_, dx, index, pfets.dy + device_.strip_top, avdd)
+    for fet, dx in pfets.sources:
+        for index, x in enumerate(fet.strips):
+            if fet.kind(index) == "source":
+                strip_li(shapes, fet, dx, index, pfets.dy + fet.strip_top, avdd)
     vss = ptap.tap_inner.bottom - guard_ring.TAP_HALF
-    for device_, dx in nfets.sources:
-        strip_li(shapes, device_, dx, 0, vss, device_.strip_bottom)
+    for fet, dx in nfets.sources:
+        strip_li(shapes, fet, dx, 0, vss, fet.strip_bottom)
 
     # MET2: COPY down to the copy device, VBN and VBC out at the bottom edge
     end = D(pdk.MET2_VIA1_END_ENCLOSURE) + D(pdk.VIA1_SIZE) // 2

@@ -1,4 +1,4 @@
-"""Low-voltage cascode bias of the unit array: IREF, the VBC branch and the supply-current estimate."""
+"""Low-voltage cascode bias of the unit array."""
 
 import argparse
 import math
