@@ -165,6 +165,22 @@ Each candidate was simulated as the whole bias, with the two reference stacks, I
 
 The replica holds VBC within 5 mV of the unit sizing's at every corner, where the plain diode is 51 mV high at ss and 31 mV low at ff. At ss a VBC 51 mV high takes the node up by about as much, which leaves the cascode of the weight-1 cell about 20 mV above its Vdsat instead of 69 mV. The IREF pin is 0.70 V below AVDD at ss, well clear of the 0.3 V row.
 
+### Against the bias bench
+
+The `bias` bench (`benches/bias.sp`) runs the extracted mirror with the extracted unit array, its REF port tied to VBN and IREF from an ideal source, and a weight-8 cell of the array behind the extracted weight-8 switch pair, whose P gate is on DVDD and whose drain sits 0.94 V below DVDD. The figures below come from `signoff run signoff/kavit_dac.toml -v` on commit bc1485a on 2026-12-20, against the unit sizing's figures in `kavit/sizes.toml`.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| VBN, bench / sizing | 0.903 / 0.903 V | 0.924 / 0.924 V | 0.885 / 0.885 V |
+| VBC, bench / sizing | 1.274 / 1.270 V | 1.350 / 1.358 V | 1.192 / 1.185 V |
+| weight-8 cell drain, bench / lowest cell drain of the sizing | 0.829 / 0.837 V | 0.646 / 0.647 V | 1.015 / 1.044 V |
+| headroom above both Vdsat, bench drain / sizing | 0.387 / 0.395 V | 0.114 / 0.115 V | 0.671 / 0.699 V |
+| weight-8 current over eight unit currents | 0.9995 | 0.9971 | 1.0010 |
+| `iref_margin_v` (row: at least 0.3 V) | 0.897 V | 0.696 V | 1.095 V |
+| `headroom_lsb` (row: at most 0.1 LSB) | 0.0055 | 0.0272 | 0.0053 |
+
+The headroom of the bench is its cell drain less the sizing's two Vdsat at that corner. Only the ff drain differs by more than 20 mV: the bench holds the line 0.94 V below DVDD at every corner, while the AMUX leaves it 0.90 V below at ff (1.083 V in the sizing run), so the bench's line and drain sit 43 mV and 29 mV lower there. With the drain lowered by another 100 mV the weight-8 cell loses 0.027 LSB at ss, so the headroom of this note holds in the circuit with the real bias.
+
 ### Supply current
 
 AVDD carries both sub-DACs' full scale (1 mA through the output loads and 1 mA through the dump loads), IREF and the mirror's two branches. DVDD carries the dynamic current of the drivers and the clock buffer, which are not characterised yet. We take a placeholder of 0.3 mA at 1.8 V for it and scale it with the supply, as a C V f current scales.
