@@ -208,6 +208,13 @@ def unit_and_switch_from_file():
     return sizes, model, pair
 
 
+def test_full_sizing_hands_the_mirror_the_same_inputs_as_the_file():
+    sizes, _, _ = unit_and_switch_from_file()
+    unrounded = {**sizes.figures, "unit_current_ua": 1e3 / 63}
+    assert mirror.inputs_from(SimpleNamespace(**{**vars(sizes), "figures": unrounded})) == \
+        mirror.read_inputs(SIZES_FILE)
+
+
 def test_sizes_file_is_what_the_sizing_writes(tmp_path):
     """The mirror step runs on the file's own figures, and the file is written again around its result."""
     assert {key: SIZES[key] for key in driver.SIZES} == driver.SIZES
