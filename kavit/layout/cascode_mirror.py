@@ -1,4 +1,3 @@
-from pathlib import Path
 
 import klayout.db as db
 
@@ -250,9 +249,4 @@ def draw(layout, sizes=None):
 
 
 def write(path, sizes=None):
-    layout = db.Layout()
-    layout.dbu = pdk.DBU
-    draw(layout, sizes)
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
-    return path
+    return device.write_layout(path, draw, sizes)

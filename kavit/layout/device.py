@@ -11,6 +11,16 @@ GRID = D(pdk.GRID)
 SIZES = Path(__file__).resolve().parents[1] / "sizes.toml"
 
 
+def write_layout(path, draw, *args):
+    """A new layout at the kit's grid, drawn by draw(layout, *args), written to path."""
+    layout = db.Layout()
+    layout.dbu = pdk.DBU
+    draw(layout, *args)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+    return path
+
+
 def read_sizes(keys, path=SIZES):
     """The named keys of the sizes file written by python -m kavit.sizing."""
     with open(path, "rb") as file:

@@ -1,4 +1,3 @@
-from pathlib import Path
 
 import klayout.db as db
 
@@ -293,12 +292,7 @@ def draw(layout, weight, sizes=None):
 
 
 def write(path, weight, sizes=None):
-    layout = db.Layout()
-    layout.dbu = pdk.DBU
-    draw(layout, weight, sizes)
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
-    return path
+    return device.write_layout(path, draw, weight, sizes)
 
 
 class Cell:

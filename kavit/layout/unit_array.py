@@ -1,4 +1,3 @@
-from pathlib import Path
 
 import klayout.db as db
 
@@ -356,9 +355,4 @@ def draw(layout, sizes=None, arrangement=ARRANGEMENT):
 
 
 def write(path, sizes=None, arrangement=ARRANGEMENT):
-    layout = db.Layout()
-    layout.dbu = pdk.DBU
-    draw(layout, sizes, arrangement)
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
-    return path
+    return device.write_layout(path, draw, sizes, arrangement)
