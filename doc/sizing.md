@@ -2,7 +2,7 @@
 
 Each sub-DAC sinks 1 mA through 63 unit sources, so the unit carries 15.873 uA. The unit is an `nfet_01v8` current source under an `nfet_01v8` cascode. Its area is set by the DNL limit and its cascode by the output impedance that INL and PSRR need. Both must fit under the cascode drain at ss, where the AMUX and switch gates sit at DVDD = 1.62 V.
 
-All figures below come from one run of `.venv/bin/python -m kavit.sizing` on the tree of commit 63a0f9d, on 2026-12-19, which wrote `kavit/sizes.toml` (10 min 17 s wall, 15.1 CPU minutes, two ngspice runs at a time, with other work on the machine). Every ngspice run had its own folder under `build/sizing/`, one thread and a fixed seed. Two runs of the earlier code on commit 6767b7c wrote byte-identical files, and the present code was run once.
+All figures below come from one run of `.venv/bin/python -m kavit.sizing` on the tree of commit 63a0f9d, on 2026-12-19, which wrote `kavit/sizes.toml` (10 min 17 s wall, 15.1 CPU minutes, two ngspice runs at a time, with other work on the machine). Every ngspice run had its own folder under `build/sizing/`, one thread and a fixed seed. The whole sizing, mirror step included, was run again on commit 95af8f9 on 2026-12-20 as `.venv/bin/python -m kavit.sizing --out /tmp/sizes_rerun.toml --work build/sizing_rerun` (11 min 24 s wall, 16.4 CPU minutes, with a CI run beside it), and it wrote a file identical to the committed `kavit/sizes.toml`.
 
 The unit, the cascode and the switch pair are sized together. The first pass takes the widest switch in the search (4 um a unit), which leaves the most headroom, so the unit is the smallest that any switch allows. The switch width is then searched with that unit and cascode, and the two steps repeat until the search returns the width that the unit and cascode were chosen with. The run above took the 2.9 / 2.5 um unit on the first pass, and settled on the second pass with a switch of 3.0 um a unit.
 
@@ -193,4 +193,4 @@ AVDD carries both sub-DACs' full scale (1 mA through the output loads and 1 mA t
 
 The sizing stops if the total at tt exceeds 3 mA, a quarter below the 4 mA of the specification. The estimate is only as good as the DVDD placeholder, which must be replaced by the characterised figure of the drivers and the clock buffer.
 
-These figures come from `.venv/bin/python -m kavit.sizing.mirror`, which runs the mirror step alone on the figures of `kavit/sizes.toml`, on commit e0e5825 on 2026-12-20 (six ngspice runs, about 50 s on two cores). `python -m kavit.sizing` calls the same step after the switch sizing and writes its lines into the sizes file, but the whole sizing was not run again for it. `test_sizes_file_is_what_the_sizing_writes` runs the mirror step on the file's figures and writes the whole file again with `write_sizes`, which must give the committed file exactly.
+These figures come from `.venv/bin/python -m kavit.sizing.mirror`, which runs the mirror step alone on the figures of `kavit/sizes.toml`, on commit e0e5825 on 2026-12-20 (six ngspice runs, about 50 s on two cores). `python -m kavit.sizing` calls the same step after the switch sizing and writes its lines into the sizes file, and its run on commit 95af8f9 (named at the top of these notes) gave the same lines. `test_sizes_file_is_what_the_sizing_writes` runs the mirror step on the file's figures and writes the whole file again with `write_sizes`, which must give the committed file exactly.
