@@ -9,7 +9,7 @@ The first block is `kavit_dac`, a times-2 interleaved 6-bit current-steering DAC
     make          # builds every layout, netlist and deck, then runs signoff on kavit_dac
     make test     # builds, runs the unit tests and signoff, and prints signoff/pending
 
-Both create the virtual environment `.venv` and install the package into it when it is missing, so a machine needs only the EDA tools, the kit under `$PDK_ROOT` and Python 3.11. `make build` only builds. `.venv/bin/python -m kavit.sizing` re-runs the sizing and rewrites `kavit/sizes.toml` (about eight minutes on two cores). `.ci/run` is what CI runs: it checks the tools and calls `make test`.
+Both create the virtual environment `.venv` and install the package into it when it is missing, so a machine needs only the EDA tools, the kit under `$PDK_ROOT` and Python 3.11. `make build` only builds. `.venv/bin/python -m kavit.sizing` re-runs the sizing and rewrites `kavit/sizes.toml` (about eleven minutes on two cores; `doc/budget.md` gives the measured runs). `.ci/run` is what CI runs: it checks the tools and calls `make test`.
 
 ## Tools
 
