@@ -3,7 +3,7 @@ import klayout.db as db
 
 from kavit import pdk
 from kavit.layout import device, guard_ring
-from kavit.layout.device import D, Nfet, Shapes, edges, snap_up
+from kavit.layout.device import D, Nfet, Shapes, edges, mcon_at, snap_up
 
 NAME = "kavit_cascode_mirror"
 PORTS = ("VBN", "VBC", "AVDD", "VSS")
@@ -22,19 +22,7 @@ def read_sizes(path=SIZES):
     return device.read_sizes(KEYS, path)
 
 
-def check(sizes):
-    missing = [key for key in KEYS if key not in sizes]
-    if missing:
-        raise ValueError(f"sizes have no {', '.join(missing)}")
-
-
 # CUTS
-def mcon(shapes, x, y):
-    """An mcon centred on (x, y)."""
-    half = D(pdk.MCON_SIZE) // 2
-    shapes.add(pdk.MCON, x - half, y - half, x + half, y + half)
-
-
 def via(shapes, x, y):
     """A via1 centred on (x, y) with square met1 and met2 pads that hold both end enclosures."""
     half, pad = D(pdk.VIA1_SIZE) // 2, VIA_PAD // 2
@@ -106,7 +94,7 @@ class Pfets:
         source.draw(shapes, source_x, dy, reach={"drain": line_y - D(pdk.MCON_SIZE) // 2})
         copy_middle = strap(shapes, diode, dy, copy_x, contact_ends(source, source_x)[1])
         for x in drains:
-            mcon(shapes, x, line_y)
+            mcon_at(shapes, x, line_y)
         end = D(pdk.MCON_SIZE) // 2 + D(pdk.MET1_MCON_END_ENCLOSURE)
         enclosure = D(pdk.MCON_SIZE) // 2 + D(pdk.MET1_MCON_ENCLOSURE)
         shapes.add(pdk.MET1, min(drains) - end, line_y - enclosure, vbc_x, line_y + enclosure)
@@ -164,7 +152,7 @@ class Nfets:
 
         # Copy device: drain up to the COPY pad, gate strap out to the VBN column
         copy.draw(shapes, self.copy_x, 0, reach={"drain": self.copy_pad + D(pdk.MCON_SIZE) // 2})
-        mcon(shapes, self.copy_column, self.copy_pad)
+        mcon_at(shapes, self.copy_column, self.copy_pad)
         via(shapes, self.copy_column, self.copy_pad)
         vbn_y = strap(shapes, copy, 0, self.vbn_x, contact_ends(copy, self.copy_x)[1])
         via(shapes, self.vbn_x, vbn_y)
@@ -188,7 +176,7 @@ class Nfets:
 def draw(layout, sizes=None):
     """The VBC branch and the copy of IREF, inside a P+ ring to VSS, the pfets inside an N-well ring to AVDD."""
     sizes = sizes or read_sizes()
-    check(sizes)
+    device.require(sizes, KEYS)
     pfets, nfets = Pfets(sizes), Nfets(sizes)
     nfets.place()
 

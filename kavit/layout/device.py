@@ -21,13 +21,18 @@ def write_layout(path, draw, *args):
     return path
 
 
+def require(sizes, keys, holder="sizes have"):
+    """Raise ValueError unless sizes holds every key."""
+    missing = [key for key in keys if key not in sizes]
+    if missing:
+        raise ValueError(f"{holder} no {', '.join(missing)}")
+
+
 def read_sizes(keys, path=SIZES):
     """The named keys of the sizes file written by python -m kavit.sizing."""
     with open(path, "rb") as file:
         sizes = tomllib.load(file)
-    missing = [key for key in keys if key not in sizes]
-    if missing:
-        raise ValueError(f"{path} has no {', '.join(missing)}")
+    require(sizes, keys, f"{path} has")
     return {key: sizes[key] for key in keys}
 
 
@@ -42,6 +47,23 @@ def snap_up(value):
 def length_for_area(area, width):
     """The shortest grid length in nm that gives a shape width nm wide an area of area um2."""
     return snap_up(math.ceil(round(area / pdk.DBU**2) / width))
+
+
+# Poly contact pads are one grid step over the li1 minimum area
+PAD_HALF = max(D(pdk.LICON_SIZE) // 2 + D(pdk.LI_LICON_ENCLOSURE),
+               length_for_area(pdk.LI_AREA, D(pdk.LICON_SIZE)) // 2 + GRID)
+
+
+def npc_box(xs, y):
+    """NPC over poly contacts centred on xs with lower edge y, widened to the kit's minimum."""
+    half = D(pdk.LICON_SIZE) // 2
+    enclosure = D(pdk.NPC_LICON_ENCLOSURE)
+    box = db.Box(min(xs) - half - enclosure, y - enclosure, max(xs) + half + enclosure,
+                 y + D(pdk.LICON_SIZE) + enclosure)
+    shortfall = D(pdk.NPC_WIDTH) - box.width()
+    if shortfall > 0:
+        box = box.enlarged(snap_up(-(-shortfall // 2)), 0)
+    return box
 
 
 def row(start, stop, size, space):
@@ -112,8 +134,57 @@ def check_size(width, length, fingers):
     return fingers
 
 
+# DEVICE ROWS
+class Row:
+    """Single-finger devices side by side on one diffusion of width W, strip 0 centred on x = 0.
+
+    Gate k lies between strips k and k + 1. The row draws diffusion, contacts and li1 only. The cell
+    draws the poly, the implants and, for pfets, the N-well, and decides which strips share a net.
+    """
+
+    def __init__(self, width, length, gates):
+        check_size(width, length, 1)
+        if isinstance(gates, bool) or not isinstance(gates, int) or gates < 1:
+            raise ValueError(f"gates must be a whole number of at least 1, got {gates!r}")
+        licon = D(pdk.LICON_SIZE)
+        gate_space = D(pdk.LICON_GATE_SPACE)
+        self.finger_width = D(width)
+        self.length = D(length)
+        self.half_licon = licon // 2
+        self.pitch = self.length + 2 * gate_space + licon
+        self.strips = [index * self.pitch for index in range(gates + 1)]
+        self.gates = [x + self.half_licon + gate_space for x in self.strips[:-1]]
+        self.end = max(self.half_licon + D(pdk.DIFF_LICON_ENCLOSURE),
+                       D(pdk.DIFF_GATE_EXTENSION) - self.half_licon - gate_space)
+        self.diff = db.Box(-self.end, 0, self.strips[-1] + self.end, self.finger_width)
+
+        end_enclosure = D(pdk.DIFF_LICON_END_ENCLOSURE)
+        self.contacts = row(end_enclosure, self.finger_width - end_enclosure, licon, D(pdk.LICON_SPACE))
+        if not self.contacts:
+            raise ValueError(f"finger width {width:g} um holds no diffusion contact")
+        self.strip_bottom = self.contacts[0] - D(pdk.LI_LICON_ENCLOSURE)
+        self.strip_top = self.contacts[-1] + licon + D(pdk.LI_LICON_ENCLOSURE)
+
+    def gate_middle(self, index):
+        return self.gates[index] + self.length // 2
+
+    def draw(self, shapes, dx, dy, reach=None):
+        """Draw at (dx, dy) nm; reach maps a strip index to the y (cell nm) that its li1 runs to."""
+        reach = reach or {}
+        licon = D(pdk.LICON_SIZE)
+        shapes.add(pdk.DIFF, *edges(self.diff.moved(dx, dy)))
+        for index, x in enumerate(self.strips):
+            for y in self.contacts:
+                shapes.add(pdk.LICON, dx + x - self.half_licon, dy + y, dx + x + self.half_licon, dy + y + licon)
+            bottom, top = dy + self.strip_bottom, dy + self.strip_top
+            target = reach.get(index)
+            if target is not None:
+                bottom, top = min(bottom, target), max(top, target)
+            shapes.add(pdk.LI, dx + x - self.half_licon, bottom, dx + x + self.half_licon, top)
+
+
 # NFET
-class Nfet:
+class Nfet(Row):
     """An nfet_01v8 of total width W in local nm: diffusion from y = 0 up to W / nf, strip 0 centred on x = 0.
 
     Strips run source, drain, source, ... from the left. The gates join in a poly bar on gate_side
@@ -128,29 +199,11 @@ class Nfet:
             raise ValueError(f"gate_side must be bottom or top, got {gate_side!r}")
         if crossing not in ("source", "drain"):
             raise ValueError(f"crossing must be source or drain, got {crossing!r}")
+        super().__init__(width / fingers, length, fingers)
         self.fingers = fingers
         self.gate_side = gate_side
         self.crossing = crossing
-
         licon = D(pdk.LICON_SIZE)
-        gate_space = D(pdk.LICON_GATE_SPACE)
-        self.finger_width = D(width) // fingers
-        self.length = D(length)
-        self.half_licon = licon // 2
-        self.pitch = self.length + 2 * gate_space + licon
-        self.strips = [index * self.pitch for index in range(fingers + 1)]
-        self.gates = [x + self.half_licon + gate_space for x in self.strips[:-1]]
-        end = max(self.half_licon + D(pdk.DIFF_LICON_ENCLOSURE),
-                  D(pdk.DIFF_GATE_EXTENSION) - self.half_licon - gate_space)
-        self.diff = db.Box(-end, 0, self.strips[-1] + end, self.finger_width)
-
-        # Diffusion contacts
-        end_enclosure = D(pdk.DIFF_LICON_END_ENCLOSURE)
-        self.contacts = row(end_enclosure, self.finger_width - end_enclosure, licon, D(pdk.LICON_SPACE))
-        if not self.contacts:
-            raise ValueError(f"finger width {self.finger_width * pdk.DBU:g} um holds no diffusion contact")
-        self.strip_bottom = self.contacts[0] - D(pdk.LI_LICON_ENCLOSURE)
-        self.strip_top = self.contacts[-1] + licon + D(pdk.LI_LICON_ENCLOSURE)
 
         # Gate contact row
         source_crosses = crossing == "source"
@@ -179,14 +232,8 @@ class Nfet:
             self.gate_contact_y - poly_enclosure,
             max(self.gates[-1] + self.length, contact_xs[-1] + self.half_licon + poly_end),
             self.gate_contact_y + licon + poly_enclosure)
-        self.npc = db.Box(contact_xs[0] - self.half_licon - npc, self.gate_contact_y - npc,
-                          contact_xs[-1] + self.half_licon + npc, self.gate_contact_y + licon + npc)
-        shortfall = D(pdk.NPC_WIDTH) - self.npc.width()
-        if shortfall > 0:
-            self.npc = self.npc.enlarged(snap_up(-(-shortfall // 2)), 0)
-        # Pads are one grid step over the li1 minimum area
-        self.pad_half = max(self.half_licon + D(pdk.LI_LICON_ENCLOSURE),
-                            length_for_area(pdk.LI_AREA, licon) // 2 + GRID)
+        self.npc = npc_box(contact_xs, self.gate_contact_y)
+        self.pad_half = PAD_HALF
 
     def kind(self, index):
         return "source" if index % 2 == 0 else "drain"
@@ -213,7 +260,8 @@ class Nfet:
         """Draw at (dx, dy) nm; reach maps "source" or "drain" to the y each such strip's li1 runs to."""
         reach = reach or {}
         licon = D(pdk.LICON_SIZE)
-        shapes.add(pdk.DIFF, *edges(self.diff.moved(dx, dy)))
+        super().draw(shapes, dx, dy, {index: reach[self.kind(index)] for index in range(len(self.strips))
+                                      if self.kind(index) in reach})
 
         # Gates
         for x in self.gates:
@@ -224,16 +272,6 @@ class Nfet:
             shapes.add(pdk.POLY, dx + x, dy + bottom, dx + x + self.length, dy + top)
         shapes.add(pdk.POLY, *edges(self.bar.moved(dx, dy)))
         shapes.add(pdk.NPC, *edges(self.npc.moved(dx, dy)))
-
-        # Source and drain strips
-        for index, x in enumerate(self.strips):
-            for y in self.contacts:
-                shapes.add(pdk.LICON, dx + x - self.half_licon, dy + y, dx + x + self.half_licon, dy + y + licon)
-            bottom, top = dy + self.strip_bottom, dy + self.strip_top
-            target = reach.get(self.kind(index))
-            if target is not None:
-                bottom, top = min(bottom, target), max(top, target)
-            shapes.add(pdk.LI, dx + x - self.half_licon, bottom, dx + x + self.half_licon, top)
 
         # Gate contacts up to mcon
         y = dy + self.gate_contact_y
@@ -313,6 +351,12 @@ def nsdm_inside(shapes, inner):
 
 
 # MET1
+def mcon_at(shapes, x, y):
+    """An mcon centred on (x, y)."""
+    half = D(pdk.MCON_SIZE) // 2
+    shapes.add(pdk.MCON, x - half, y - half, x + half, y + half)
+
+
 def met1_pad(shapes, xs, y):
     """Mcons with lower edge y centred on each x, under one met1 pad of at least the minimum area."""
     mcon = D(pdk.MCON_SIZE)
@@ -330,55 +374,6 @@ def met1_pad(shapes, xs, y):
     box = db.Box(left, y - enclosure, right, y + mcon + enclosure)
     shapes.add(pdk.MET1, *edges(box))
     return box
-
-
-# DEVICE ROWS
-class Row:
-    """Single-finger devices side by side on one diffusion of width W, strip 0 centred on x = 0.
-
-    Gate k lies between strips k and k + 1. The row draws diffusion, contacts and li1 only. The cell
-    draws the poly, the implants and, for pfets, the N-well, and decides which strips share a net.
-    """
-
-    def __init__(self, width, length, gates):
-        check_size(width, length, 1)
-        if isinstance(gates, bool) or not isinstance(gates, int) or gates < 1:
-            raise ValueError(f"gates must be a whole number of at least 1, got {gates!r}")
-        licon = D(pdk.LICON_SIZE)
-        gate_space = D(pdk.LICON_GATE_SPACE)
-        self.finger_width = D(width)
-        self.length = D(length)
-        self.half_licon = licon // 2
-        self.pitch = self.length + 2 * gate_space + licon
-        self.strips = [index * self.pitch for index in range(gates + 1)]
-        self.gates = [x + self.half_licon + gate_space for x in self.strips[:-1]]
-        self.end = max(self.half_licon + D(pdk.DIFF_LICON_ENCLOSURE),
-                       D(pdk.DIFF_GATE_EXTENSION) - self.half_licon - gate_space)
-        self.diff = db.Box(-self.end, 0, self.strips[-1] + self.end, self.finger_width)
-
-        end_enclosure = D(pdk.DIFF_LICON_END_ENCLOSURE)
-        self.contacts = row(end_enclosure, self.finger_width - end_enclosure, licon, D(pdk.LICON_SPACE))
-        if not self.contacts:
-            raise ValueError(f"width {width:g} um holds no diffusion contact")
-        self.strip_bottom = self.contacts[0] - D(pdk.LI_LICON_ENCLOSURE)
-        self.strip_top = self.contacts[-1] + licon + D(pdk.LI_LICON_ENCLOSURE)
-
-    def gate_middle(self, index):
-        return self.gates[index] + self.length // 2
-
-    def draw(self, shapes, dx, dy, reach=None):
-        """Draw at (dx, dy) nm; reach maps a strip index to the y (cell nm) that its li1 runs to."""
-        reach = reach or {}
-        licon = D(pdk.LICON_SIZE)
-        shapes.add(pdk.DIFF, *edges(self.diff.moved(dx, dy)))
-        for index, x in enumerate(self.strips):
-            for y in self.contacts:
-                shapes.add(pdk.LICON, dx + x - self.half_licon, dy + y, dx + x + self.half_licon, dy + y + licon)
-            bottom, top = dy + self.strip_bottom, dy + self.strip_top
-            target = reach.get(index)
-            if target is not None:
-                bottom, top = min(bottom, target), max(top, target)
-            shapes.add(pdk.LI, dx + x - self.half_licon, bottom, dx + x + self.half_licon, top)
 
 
 # TAP ROWS

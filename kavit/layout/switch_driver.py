@@ -3,7 +3,7 @@ import klayout.db as db
 
 from kavit import pdk
 from kavit.layout import device
-from kavit.layout.device import D, DIFF_TAP_SPACE, GRID, IMPLANT_SPLIT, TAP_WIDTH, Row, Shapes, edges, length_for_area, met1_pad, snap_up, tap_row
+from kavit.layout.device import D, DIFF_TAP_SPACE, IMPLANT_SPLIT, PAD_HALF, TAP_WIDTH, Row, Shapes, edges, mcon_at, met1_pad, snap_up, tap_row
 
 NAME = "kavit_switch_driver"
 PORTS = ("D", "GP", "GN", "DVDD", "VSS")
@@ -27,9 +27,7 @@ def half_space(rule):
 def draw(layout, sizes=None):
     """Inverter and two cross-coupled NAND2 gates on one nfet row and one pfet row, as a new top cell."""
     sizes = sizes or read_sizes()
-    missing = [key for key in KEYS if key not in sizes]
-    if missing:
-        raise ValueError(f"sizes have no {', '.join(missing)}")
+    device.require(sizes, KEYS)
     nfets = Row(sizes["drv_n_w"], sizes["drv_l"], len(GATES))
     pfets = Row(sizes["drv_p_w"], sizes["drv_l"], len(GATES))
 
@@ -45,8 +43,7 @@ def draw(layout, sizes=None):
     poly_side = D(pdk.POLY_LICON_ENCLOSURE)
     poly_end = D(pdk.POLY_LICON_END_ENCLOSURE)
     poly_extension = D(pdk.POLY_GATE_EXTENSION)
-    # Pads are one grid step over the li1 minimum area
-    pad_half = max(half + D(pdk.LI_LICON_ENCLOSURE), length_for_area(pdk.LI_AREA, licon) // 2 + GRID)
+    pad_half = PAD_HALF
 
     # Half of each spacing outside the tap rows and past the row ends, so that abutting cells stay legal
     margin = max(half_space(pdk.DIFF_SPACE), D(pdk.PSDM_TAP_ENCLOSURE), D(pdk.NSDM_TAP_ENCLOSURE))
@@ -126,7 +123,7 @@ def draw(layout, sizes=None):
     shapes.add(pdk.LI, strips[0] - half, level_gp - half, strips[1] + half, level_gp + half)
     contact(shapes, strips[-1], level_d, pad_half, db.Box(nfets.gates[5], level_d - half - poly_end,
                                                           last + half + poly_side, level_d + half + poly_end))
-    via(shapes, strips[0], level_gp)
+    mcon_at(shapes, strips[0], level_gp)
     gp_track = db.Box(strips[0] - half - end_enclosure, level_gp - half - enclosure,
                       last + half + enclosure, level_gp + half + enclosure)
     shapes.add(pdk.MET1, *edges(gp_track))
@@ -137,7 +134,7 @@ def draw(layout, sizes=None):
     shapes.add(pdk.LI, strips[5] - half, level_gn - half, strips[6] + half, level_gn + half)
     contact(shapes, strips[0], level_gn, pad_half, db.Box(strips[0] - half - poly_side, level_gn - half - poly_end,
                                                           nfets.gates[0] + nfets.length, level_gn + half + poly_end))
-    via(shapes, strips[5], level_gn)
+    mcon_at(shapes, strips[5], level_gn)
     gn_track = db.Box(strips[0] - half - end_enclosure, level_gn - half - enclosure,
                       strips[5] + half + end_enclosure, level_gn + half + enclosure)
     shapes.add(pdk.MET1, *edges(gn_track))
@@ -167,7 +164,6 @@ def draw(layout, sizes=None):
     return cell
 
 
-
 def contact(shapes, x, y, pad_half, poly, via_up=True):
     """A poly contact centred on (x, y) under an li1 pad, with an mcon on top when via_up."""
     half = D(pdk.LICON_SIZE) // 2
@@ -175,12 +171,7 @@ def contact(shapes, x, y, pad_half, poly, via_up=True):
     shapes.add(pdk.LICON, x - half, y - half, x + half, y + half)
     shapes.add(pdk.LI, x - pad_half, y - half, x + pad_half, y + half)
     if via_up:
-        via(shapes, x, y)
-
-
-def via(shapes, x, y):
-    half = D(pdk.MCON_SIZE) // 2
-    shapes.add(pdk.MCON, x - half, y - half, x + half, y + half)
+        mcon_at(shapes, x, y)
 
 
 def write(path, sizes=None):

@@ -3,7 +3,7 @@ import klayout.db as db
 
 from kavit import pdk
 from kavit.layout import device
-from kavit.layout.device import D, DIFF_TAP_SPACE, IMPLANT_SPLIT, TAP_WIDTH, Shapes, check_size, edges, length_for_area, nsdm_inside, row, snap_up, tap_ring
+from kavit.layout.device import D, DIFF_TAP_SPACE, IMPLANT_SPLIT, PAD_HALF, TAP_WIDTH, Row, Shapes, check_size, edges, npc_box, nsdm_inside, snap_up, tap_ring
 
 WEIGHTS = (1, 2, 4, 8)
 PORTS = ("CS", "DP", "DN", "GP", "GN", "VSS")
@@ -38,9 +38,7 @@ class Quad:
 
     def __init__(self, weight, sizes):
         self.weight = check_weight(weight)
-        missing = [key for key in KEYS if key not in sizes]
-        if missing:
-            raise ValueError(f"sizes have no {', '.join(missing)}")
+        device.require(sizes, KEYS)
         per_unit, length = sizes["switch_w_per_unit"], sizes["switch_l"]
         if isinstance(per_unit, bool) or not isinstance(per_unit, (int, float)) or per_unit <= 0:
             raise ValueError(f"switch_w_per_unit must be a positive number of um, got {per_unit!r}")
@@ -53,27 +51,18 @@ class Quad:
         check_size(weight * per_unit / 2, length, weight)
 
         licon = D(pdk.LICON_SIZE)
-        gate_space = D(pdk.LICON_GATE_SPACE)
         npc = D(pdk.NPC_LICON_ENCLOSURE)
+        finger = Row(per_unit / 2, length, 1)
         self.licon = licon
-        self.half_licon = licon // 2
-        self.length = D(length)
-        self.finger_width = D(per_unit / 2)
-        self.pitch = self.length + 2 * gate_space + licon
-        self.end = max(self.half_licon + D(pdk.DIFF_LICON_ENCLOSURE),
-                       D(pdk.DIFF_GATE_EXTENSION) - self.half_licon - gate_space)
-
-        # Strip contacts, from the diffusion's lower edge
-        end_enclosure = D(pdk.DIFF_LICON_END_ENCLOSURE)
-        self.contacts = row(end_enclosure, self.finger_width - end_enclosure, licon, D(pdk.LICON_SPACE))
-        if not self.contacts:
-            raise ValueError(f"fingers of {self.finger_width * pdk.DBU:g} um hold no diffusion contact")
-        self.strip_bottom = self.contacts[0] - D(pdk.LI_LICON_ENCLOSURE)
-        self.strip_top = self.contacts[-1] + licon + D(pdk.LI_LICON_ENCLOSURE)
-
-        # Pads one grid step over the li1 minimum area
-        self.pad_half = max(self.half_licon + D(pdk.LI_LICON_ENCLOSURE),
-                            length_for_area(pdk.LI_AREA, licon) // 2 + D(pdk.GRID))
+        self.half_licon = finger.half_licon
+        self.length = finger.length
+        self.finger_width = finger.finger_width
+        self.pitch = finger.pitch
+        self.end = finger.end
+        self.contacts = finger.contacts
+        self.strip_bottom = finger.strip_bottom
+        self.strip_top = finger.strip_top
+        self.pad_half = PAD_HALF
         if self.pitch - self.pad_half - self.half_licon < D(pdk.LI_SPACE):
             raise ValueError("gate contact pads too close to the source strips")
 
@@ -148,14 +137,6 @@ class Quad:
         shapes.add(pdk.MCON, left, y, right, y + self.licon)
         shapes.add(pdk.LI, x - self.pad_half, y, x + self.pad_half, y + self.licon)
 
-    def npc(self, shapes, xs, y):
-        enclosure = D(pdk.NPC_LICON_ENCLOSURE)
-        box = db.Box(min(xs) - self.half_licon - enclosure, y - enclosure,
-                     max(xs) + self.half_licon + enclosure, y + self.licon + enclosure)
-        shortfall = D(pdk.NPC_WIDTH) - box.width()
-        if shortfall > 0:
-            box = box.enlarged(snap_up(-(-shortfall // 2)), 0)
-        shapes.add(pdk.NPC, *edges(box))
 
     def rail(self, shapes, centre, left, right, ks=()):
         shapes.add(pdk.MET1, left, centre - self.rail_half, right, centre + self.rail_half)
@@ -198,8 +179,8 @@ class Quad:
             self.contact(shapes, k * self.pitch, self.level - self.half_licon)
         for k in self.n_ks:
             self.contact(shapes, k * self.pitch, self.gn_contact)
-        self.npc(shapes, [k * self.pitch for k in self.p_ks], self.level - self.half_licon)
-        self.npc(shapes, [k * self.pitch for k in self.n_ks], self.gn_contact)
+        shapes.add(pdk.NPC, *edges(npc_box([k * self.pitch for k in self.p_ks], self.level - self.half_licon)))
+        shapes.add(pdk.NPC, *edges(npc_box([k * self.pitch for k in self.n_ks], self.gn_contact)))
 
         # Rails and straps
         self.rail(shapes, self.level, -self.rail_end, -self.split, self.n_ks)

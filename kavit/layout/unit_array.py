@@ -248,9 +248,7 @@ def drain(shapes, plan, column, row):
 def draw(layout, sizes=None, arrangement=ARRANGEMENT):
     """Both sub-DACs' units and the reference units, placed as the arrangement says, routed to ports."""
     sizes = sizes or read_sizes()
-    missing = [key for key in KEYS if key not in sizes]
-    if missing:
-        raise ValueError(f"sizes have no {', '.join(missing)}")
+    device.require(sizes, KEYS)
     report = rules.check(arrangement, sizes["ref_units"])
     unit_cell = unit_source.draw(layout, {key: sizes[key] for key in unit_source.KEYS})
     unit = Unit(layout, unit_cell)

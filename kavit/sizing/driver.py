@@ -2,7 +2,6 @@
 
 import argparse
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from kavit import spice
+from kavit.sizing import unit
 
 # W and L in um. Every nfet and every pfet is one finger of its row's width; the inverter has two of each.
 SIZES = {
@@ -18,9 +18,7 @@ SIZES = {
     "drv_p_w": 2.0,
 }
 
-ROOT = Path(__file__).resolve().parents[2]
 CELL = "kavit_switch_driver"
-SIZES_FILE = ROOT / "kavit" / "sizes.toml"
 
 # CROSSING RUN
 WEIGHT = 8                  # units behind the pair that the driver is sized for
@@ -51,12 +49,11 @@ class Crossing:
         return min(self.lowest_rising, self.lowest_falling)
 
 
-def switch_sizes(path=SIZES_FILE):
-    with open(path, "rb") as file:
-        sizes = tomllib.load(file)
+def switch_sizes(path=unit.SIZES_FILE):
+    sizes = unit.read_toml(path, "sizes file")
     missing = [key for key in ("switch_w_per_unit", "switch_l") if key not in sizes]
     if missing:
-        raise ValueError(f"{path} has no {', '.join(missing)}")
+        raise unit.SizingError(f"{path} has no {', '.join(missing)}")
     return sizes["switch_w_per_unit"], sizes["switch_l"]
 
 
@@ -168,7 +165,7 @@ def main(argv=None):
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             results = list(pool.map(lambda case: run(args.netlist, case[0], case[1], switch_length,
                                                      Path(args.work) / f"{case[0]}_w{case[1]:g}"), cases))
-    except (spice.SpiceError, CrossingError, ValueError, OSError) as error:
+    except (spice.SpiceError, CrossingError, unit.SizingError, ValueError, OSError) as error:
         print(f"crossing run failed: {error}", file=sys.stderr)
         return 1
     print(f"netlist {args.netlist}, switch gates {', '.join(f'{width:g}' for width in widths)} x {switch_length:g} um")

@@ -3,7 +3,6 @@
 import argparse
 import math
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -12,9 +11,8 @@ from kavit import pdk, spice
 from kavit.sizing import devices, unit
 from kavit.sizing.unit import SizingError
 
-ROOT = Path(__file__).resolve().parents[2]
-SIZES_FILE = ROOT / "kavit" / "sizes.toml"
-CORNERS = ("tt", "ss", "ff")
+SIZES_FILE = unit.SIZES_FILE
+CORNERS = tuple(spice.CORNERS)
 PFET = "sky130_fd_pr__pfet_01v8"
 
 # The copy branch is one unit device alone, without its cascode, so that the bias has no state
@@ -69,14 +67,7 @@ def check_inputs(inputs):
 
 
 def read_inputs(path=SIZES_FILE):
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"sizes file not found: {path}")
-    try:
-        sizes = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as exc:
-        raise SizingError(f"sizes file {path} is not valid TOML: {exc}") from exc
-    return check_inputs(sizes)
+    return check_inputs(unit.read_toml(path, "sizes file"))
 
 
 def inputs_from(sizes):

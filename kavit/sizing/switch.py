@@ -18,7 +18,7 @@ CELLS = {8: 7, 4: 1, 2: 1, 1: 1}    # cells of each weight on one output line
 WIDTH_MIN = 2 * pdk.GATE_WIDTH      # a weight-1 switch is two halves
 WIDTH_STEP = 0.01
 CANDIDATES = (0.84, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0)
-CORNERS = ("tt", "ss", "ff")
+CORNERS = tuple(spice.CORNERS)
 PASSES = 3
 CURRENT_TOLERANCE = 0.05    # cell current against w units in the settling deck
 

@@ -42,6 +42,7 @@ HEADROOM_WEIGHT = 8
 CELL_WEIGHTS = (1, 2, 4, 8)
 SWITCH_HALVES = 2                    # fingers a unit: the quad draws each unit of a switch as two half-width fingers
 REF_UNITS = 2                        # unit devices of the mirror's reference branch, inside the array
+SIZES_FILE = Path(__file__).resolve().parents[1] / "sizes.toml"
 
 
 class SizingError(RuntimeError):
@@ -58,15 +59,20 @@ def unit_current(full_scale=FULL_SCALE):
     return full_scale / units()
 
 
-def spec_limits(path):
-    """DNL and INL maxima and the PSRR minimum from the specification."""
+def read_toml(path, what):
+    """A TOML file as a dict; what names it in the error when it is missing or garbled."""
     path = Path(path)
     if not path.is_file():
-        raise SizingError(f"specification not found: {path}")
+        raise SizingError(f"{what} not found: {path}")
     try:
-        spec = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as exc:
-        raise SizingError(f"specification {path} is not valid TOML: {exc}") from exc
+        raise SizingError(f"{what} {path} is not valid TOML: {exc}") from exc
+
+
+def spec_limits(path):
+    """DNL and INL maxima and the PSRR minimum from the specification."""
+    spec = read_toml(path, "specification")
     rows = {row.get("name"): row for row in spec.get("spec", [])}
     limits = {}
     for name, bound in (("dnl", "max"), ("inl", "max"), ("psrr", "min")):
@@ -177,29 +183,21 @@ def drain_lines(tag, weight, halves, amux_width, amux_length, switch_width, swit
 def amux_drain_volts(corner="ss", folder="build/sizing/amux", amux_width=AMUX_WIDTH,
                      amux_length=AMUX_LENGTH, switch_width=SWITCH_WIDTH_PER_UNIT,
                      switch_length=SWITCH_LENGTH, weight=HEADROOM_WEIGHT, full_scale=FULL_SCALE):
-    """Cascode drain of a weight-w cell with the whole full scale through one AMUX switch."""
-    if amux_width <= 0 or switch_width <= 0:
-        raise ValueError("AMUX and switch widths must be positive")
-    lines = devices.header("cascode drain under the AMUX", corner)
-    lines += ["Vavdd avdd 0 {vdd}", "Vdvdd dvdd 0 {vdd}",
-              *drain_lines("", weight, False, amux_width, amux_length, switch_width, switch_length, full_scale),
-              ".control", "set num_threads=1", "op",
-              "let vcd = v(cd)", "let vsub = v(sub)", "let vout = v(out)",
-              "print vcd", "print vsub", "print vout", ".endc", ".end"]
-    figures = spice.run("\n".join(lines) + "\n", folder, expect=("vcd", "vsub", "vout"))
-    return figures["vcd"]
+    """Cascode drain of a weight-w cell with the whole full scale through one AMUX switch, the switch one device."""
+    return cell_drain_volts(corner, folder, amux_width, amux_length, switch_width, switch_length, (weight,),
+                            full_scale, halves=False)[weight]
 
 
 def cell_drain_volts(corner="ss", folder="build/sizing/cells", amux_width=AMUX_WIDTH,
                      amux_length=AMUX_LENGTH, switch_width=SWITCH_WIDTH_PER_UNIT,
-                     switch_length=SWITCH_LENGTH, weights=CELL_WEIGHTS, full_scale=FULL_SCALE):
-    """Cascode drain of every cell weight, each switch drawn as the quad's two halves."""
+                     switch_length=SWITCH_LENGTH, weights=CELL_WEIGHTS, full_scale=FULL_SCALE, halves=True):
+    """Cascode drain of every cell weight, each switch drawn as the quad's two halves unless halves is false."""
     if amux_width <= 0 or switch_width <= 0:
         raise ValueError("AMUX and switch widths must be positive")
     lines = devices.header("cascode drain of every cell", corner)
     lines += ["Vavdd avdd 0 {vdd}", "Vdvdd dvdd 0 {vdd}"]
     for weight in weights:
-        lines += drain_lines(f"w{weight}", weight, True, amux_width, amux_length,
+        lines += drain_lines(f"w{weight}", weight, halves, amux_width, amux_length,
                              switch_width, switch_length, full_scale)
     names = [f"vcd_w{weight}" for weight in weights]
     lines += [".control", "set num_threads=1", "op",
