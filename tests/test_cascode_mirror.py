@@ -14,6 +14,7 @@ from kavit.netlist import netlist
 from kavit.sizing import driver, mirror, unit
 from kavit.sizing.__main__ import write_sizes
 from kavit.sizing.unit import SizingError
+from shared import read_back, schematic_pins
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -24,16 +25,6 @@ SIZES = tomllib.loads(SIZES_FILE.read_text())
 OTHER_SIZES = {**cascode_mirror.read_sizes(), "mirror_pfet_w": 10.0, "mirror_pfet_nf": 2, "mirror_pfet_l": 1.0,
                "mirror_bottom_w": 1.5, "mirror_bottom_l": 2.0}
 METAL = {pdk.MET1_LABEL: pdk.MET1, pdk.MET2_LABEL: pdk.MET2}
-
-
-def schematic_pins():
-    return re.findall(r"^C \{(?:ipin|opin|iopin)\.sym\}.*\blab=(\w+)", SCHEMATIC.read_text(), re.M)
-
-
-def read_back(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout, layout.top_cell()
 
 
 def region(layout, cell, layer):
@@ -266,7 +257,7 @@ def test_missing_netlist_fails(netlists, tmp_path):
 
 # LAYOUT
 def test_ports_match_schematic_pins():
-    assert schematic_pins() == list(cascode_mirror.PORTS)
+    assert schematic_pins(SCHEMATIC) == list(cascode_mirror.PORTS)
 
 
 def test_port_labels_sit_on_metal(gds):
@@ -281,7 +272,7 @@ def test_port_labels_sit_on_metal(gds):
                 assert not metal.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).is_empty(), \
                     shape.text.string
                 labels[shape.text.string] = label_layer
-    assert sorted(labels) == sorted(schematic_pins())
+    assert sorted(labels) == sorted(schematic_pins(SCHEMATIC))
     assert labels["VBN"] == labels["VBC"] == pdk.MET2_LABEL
 
 

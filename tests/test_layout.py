@@ -7,24 +7,15 @@ import klayout.db as db
 import pytest
 
 from kavit import pdk
-from kavit.layout import CELLS, switch_pair, unit_source
+from kavit.layout import CELLS, cascode_mirror, switch_driver, switch_pair, unit_array, unit_source
 from kavit.layout.device import Nfet
 from kavit.netlist import netlist
+from shared import read_back, schematic_pins
 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "xschem" / "kavit_unit_source.sch"
+SIZES_FILE = ROOT / "kavit" / "sizes.toml"
 OTHER_SIZES = {"unit_w": 2.5, "unit_l": 1.0, "unit_nf": 2, "cas_w": 4.0, "cas_l": 0.5, "cas_nf": 2}
-
-
-def schematic_ports():
-    text = SCHEMATIC.read_text()
-    return re.findall(r"^C \{(?:ipin|opin|iopin)\.sym\}.*\blab=(\w+)", text, re.M)
-
-
-def read_back(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout, layout.top_cell()
 
 
 @pytest.fixture(scope="module")
@@ -57,7 +48,7 @@ def test_bad_size_stops_the_cell(tmp_path):
 
 # PORTS
 def test_ports_match_schematic():
-    assert schematic_ports() == list(unit_source.PORTS)
+    assert schematic_pins(SCHEMATIC) == list(unit_source.PORTS)
 
 
 def test_port_labels_on_met1(gds):
@@ -68,7 +59,7 @@ def test_port_labels_on_met1(gds):
     for shape in top.shapes(layout.layer(*pdk.MET1_LABEL)).each():
         if shape.is_text():
             labels[shape.text.string] = shape.text.trans.disp
-    assert sorted(labels) == sorted(schematic_ports())
+    assert sorted(labels) == sorted(schematic_pins(SCHEMATIC))
     for name, point in labels.items():
         assert not metal.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).is_empty(), name
 
@@ -134,23 +125,40 @@ def test_netlist_takes_sizes_file(tmp_path):
 
 
 # SIZES FILE
-def test_missing_sizes_file_fails(tmp_path):
+# Each cell module that reads the sizes file, and the key left out of its file below
+READERS = [(unit_source, "unit_nf"), (switch_pair, "switch_l"), (switch_driver, "drv_p_w"),
+           (cascode_mirror, "mirror_bottom_w"), (unit_array, "ref_units")]
+READER_IDS = [module.__name__.split(".")[-1] for module, _ in READERS]
+
+
+def sizes_lines(keys):
+    """The lines of the sizes file that set the given keys."""
+    lines = [line for line in SIZES_FILE.read_text().splitlines() if line.split(" = ")[0] in keys]
+    assert sorted(line.split(" = ")[0] for line in lines) == sorted(keys), "sizes file lacks a key"
+    return lines
+
+
+@pytest.mark.parametrize("module", [module for module, _ in READERS], ids=READER_IDS)
+def test_missing_sizes_file_fails(tmp_path, module):
     with pytest.raises(FileNotFoundError):
-        unit_source.read_sizes(tmp_path / "absent.toml")
+        module.read_sizes(tmp_path / "absent.toml")
 
 
-def test_garbled_sizes_file_fails(tmp_path):
+@pytest.mark.parametrize("module", [module for module, _ in READERS], ids=READER_IDS)
+def test_garbled_sizes_file_fails(tmp_path, module):
+    first, *rest = sizes_lines(module.KEYS)
     garbled = tmp_path / "sizes.toml"
-    garbled.write_text("unit_w = = 3.8\n")
-    with pytest.raises(ValueError):
-        unit_source.read_sizes(garbled)
+    garbled.write_text("\n".join([first.replace(" = ", " = = "), *rest]) + "\n")
+    with pytest.raises(ValueError, match="Expected value|Invalid"):
+        module.read_sizes(garbled)
 
 
-def test_sizes_file_without_a_key_fails(tmp_path):
+@pytest.mark.parametrize("module, absent", READERS, ids=READER_IDS)
+def test_sizes_file_without_a_key_fails(tmp_path, module, absent):
     partial = tmp_path / "sizes.toml"
-    partial.write_text("unit_w = 3.8\nunit_l = 2.5\n")
-    with pytest.raises(ValueError, match="has no unit_nf"):
-        unit_source.read_sizes(partial)
+    partial.write_text("\n".join(sizes_lines([key for key in module.KEYS if key != absent])) + "\n")
+    with pytest.raises(ValueError, match=f"has no {absent}$"):
+        module.read_sizes(partial)
 
 
 def test_unescaped_brace_in_a_schematic_fails(tmp_path):

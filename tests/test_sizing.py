@@ -7,6 +7,7 @@ import pytest
 
 from kavit import spice
 from kavit.sizing import devices, pelgrom, unit
+from shared import stack_operating_point
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "kavit_dac.limits.toml"
@@ -158,21 +159,9 @@ def test_headroom_matches_an_operating_point_of_the_whole_stack(tmp_path):
     """Load, AMUX, weight-8 switch, cascode and units in one circuit at ss."""
     weight = unit.HEADROOM_WEIGHT
     current = SIZES["unit_current_ua"] * 1e-6
-    lines = devices.header("sized stack at ss", "ss")
-    lines += ["Vavdd avdd 0 {vdd}", "Vdvdd dvdd 0 {vdd}",
-              f"Vbn vbn 0 {SIZES['ss_vbn_v']}", f"Vbc vbc 0 {SIZES['ss_vbc_v']}",
-              f"Rload avdd out {unit.LOAD}",
-              f"Xamux out dvdd sub 0 {spice.NFET} {devices.geometry(SIZES['amux_w'], SIZES['amux_l'])}",
-              f"Isub sub 0 {1e-3 - weight * current}",
-              f"Xswitch sub dvdd cd 0 {spice.NFET} "
-              f"{devices.geometry(SIZES['switch_w_per_unit'] * weight, SIZES['switch_l'])}",
-              f"Xcas cd vbc x 0 {spice.NFET} {devices.geometry(SIZES['cas_w'] * weight, SIZES['cas_l'])}",
-              f"Xunit x vbn 0 0 {spice.NFET} {devices.geometry(SIZES['unit_w'], SIZES['unit_l'])} m={weight}",
-              ".control", "set num_threads=1", "op",
-              *devices.probes("Xunit", "unit"), *devices.probes("Xcas", "cas"),
-              "let vcd = v(cd)", "print vcd", "print vdsat_unit", "print vdsat_cas", "print id_unit",
-              ".endc", ".end"]
-    figures = spice.run("\n".join(lines) + "\n", tmp_path, expect=("vcd", "vdsat_unit", "vdsat_cas", "id_unit"))
+    switch_geometry = devices.geometry(SIZES["switch_w_per_unit"] * weight, SIZES["switch_l"])
+    cascode_geometry = devices.geometry(SIZES["cas_w"] * weight, SIZES["cas_l"])
+    figures = stack_operating_point(weight, switch_geometry, cascode_geometry, tmp_path)
     headroom = figures["vcd"] - figures["vdsat_unit"] - figures["vdsat_cas"]
     assert figures["id_unit"] == pytest.approx(weight * current, rel=0.05)
     assert headroom == pytest.approx(SIZES["ss_headroom_v"], abs=0.025)

@@ -8,11 +8,12 @@ import klayout.db as db
 import numpy as np
 import pytest
 
-from kavit import pdk, spice
+from kavit import pdk
 from kavit.layout import switch_driver
 from kavit.layout.device import Row
 from kavit.netlist import netlist
 from kavit.sizing import driver
+from shared import read_back, schematic_pins
 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "xschem" / "kavit_switch_driver.sch"
@@ -21,16 +22,6 @@ OTHER_SIZES = {"drv_l": 0.18, "drv_n_w": 1.0, "drv_p_w": 2.0}
 SMALLEST_SIZES = {"drv_l": 0.15, "drv_n_w": 0.42, "drv_p_w": 0.42}
 ALL_SIZES = [None, OTHER_SIZES, SMALLEST_SIZES]
 VDD = 1.8
-
-
-def schematic_ports():
-    return re.findall(r"^C \{(?:ipin|opin|iopin)\.sym\}.*\blab=(\w+)", SCHEMATIC.read_text(), re.M)
-
-
-def read_back(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout, layout.top_cell()
 
 
 def regions(layout, top):
@@ -89,7 +80,7 @@ def test_smallest_sizes_draw(tmp_path):
 
 # PORTS
 def test_ports_match_schematic():
-    assert schematic_ports() == list(switch_driver.PORTS)
+    assert schematic_pins(SCHEMATIC) == list(switch_driver.PORTS)
 
 
 def test_port_labels_on_met1(gds):
@@ -100,7 +91,7 @@ def test_port_labels_on_met1(gds):
     for shape in top.shapes(layout.layer(*pdk.MET1_LABEL)).each():
         if shape.is_text():
             labels[shape.text.string] = shape.text.trans.disp
-    assert sorted(labels) == sorted(schematic_ports())
+    assert sorted(labels) == sorted(schematic_pins(SCHEMATIC))
     for name, point in labels.items():
         assert not metal.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).is_empty(), name
 
@@ -225,25 +216,6 @@ def test_sizes_file_holds_the_driver_sizes():
     assert switch_driver.read_sizes() == driver.SIZES
 
 
-def test_missing_sizes_file_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        switch_driver.read_sizes(tmp_path / "absent.toml")
-
-
-def test_garbled_sizes_file_fails(tmp_path):
-    garbled = tmp_path / "sizes.toml"
-    garbled.write_text("drv_l = = 0.15\n")
-    with pytest.raises(ValueError):
-        switch_driver.read_sizes(garbled)
-
-
-def test_sizes_file_without_a_key_fails(tmp_path):
-    partial = tmp_path / "sizes.toml"
-    partial.write_text("drv_l = 0.15\ndrv_n_w = 0.64\n")
-    with pytest.raises(ValueError, match="has no drv_p_w"):
-        switch_driver.read_sizes(partial)
-
-
 # CROSSING MEASURE
 def ramp(time, start, stop, rising):
     fraction = np.clip((time - start) / (stop - start), 0.0, 1.0)
@@ -307,18 +279,6 @@ def test_unequal_columns_fail():
     time, d, gp, gn = waves(0.5, 0.5)
     with pytest.raises(driver.CrossingError, match="one length"):
         driver.measure(time, d, gp[:-1], gn, VDD)
-
-
-def test_missing_data_file_fails(tmp_path):
-    with pytest.raises(spice.SpiceError, match="no data file"):
-        spice.read_columns(tmp_path / "waves.txt", 3)
-
-
-def test_garbled_data_file_fails(tmp_path):
-    path = tmp_path / "waves.txt"
-    path.write_text("0 0 1.8\n1e-9 garbled\n")
-    with pytest.raises(spice.SpiceError):
-        spice.read_columns(path, 3)
 
 
 # CROSSING DECK

@@ -9,9 +9,9 @@ import pytest
 from kavit import pdk
 from kavit.layout import CELLS, switch_pair
 from kavit.netlist import netlist
+from shared import read_back, schematic_pins, trace_net
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES_FOLDER = ROOT / "tests" / "cases"
 OTHER_SIZES = {"switch_w_per_unit": 2.5, "switch_l": 0.18}
 SIZES = [None, OTHER_SIZES]
 CASES = [(weight, sizes) for weight in switch_pair.WEIGHTS for sizes in SIZES]
@@ -26,19 +26,8 @@ def schematic(weight):
     return ROOT / "xschem" / f"kavit_switch_pair_w{weight}.sch"
 
 
-def schematic_ports(weight):
-    text = schematic(weight).read_text()
-    return re.findall(r"^C \{(?:ipin|opin|iopin)\.sym\}.*\blab=(\w+)", text, re.M)
-
-
 def sizes_of(sizes):
     return switch_pair.read_sizes() if sizes is None else sizes
-
-
-def read_back(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout, layout.top_cell()
 
 
 class Layout:
@@ -51,7 +40,8 @@ class Layout:
         self.diff = region(pdk.DIFF)
         self.gates = self.layers["poly"] & self.diff
         self.layers["sd"] = (self.diff - self.layers["poly"]).merged()
-        self.cuts = {layer: region(layer) for layer in (pdk.LICON, pdk.MCON, pdk.VIA1)}
+        cuts = {layer: region(layer) for layer in (pdk.LICON, pdk.MCON, pdk.VIA1)}
+        self.cuts = [(cuts[layer], lower, upper) for layer, lower, upper in CUTS]
         self.labels = {}
         for shape in self.top.shapes(self.layout.layer(*pdk.MET1_LABEL)).each():
             if shape.is_text():
@@ -59,19 +49,9 @@ class Layout:
 
     def net(self, label):
         """Every conductor joined to the met1 under a label."""
-        point = self.labels[label]
-        seed = db.Region(db.Box(point, point).enlarged(1, 1))
-        net = {key: db.Region() for key in self.layers}
-        net["met1"] = self.layers["met1"].interacting(seed)
+        net = trace_net(self.layers, self.cuts, {"met1": [self.labels[label]]})
         assert not net["met1"].is_empty(), f"{label} is not on met1"
-        while True:
-            before = sum(region.count() for region in net.values())
-            for cut, lower, upper in CUTS:
-                for here, there in ((lower, upper), (upper, lower)):
-                    touched = self.cuts[cut] & net[here]
-                    net[there] = (net[there] + self.layers[there].interacting(touched)).merged()
-            if sum(region.count() for region in net.values()) == before:
-                return net
+        return net
 
 
 @pytest.fixture(scope="module")
@@ -145,33 +125,17 @@ def test_unknown_weight_on_the_command_line_fails(tmp_path):
     assert not (tmp_path / "bad.gds").exists()
 
 
-# SIZES FILE
-def test_sizes_file_without_a_key_fails():
-    with pytest.raises(ValueError, match="has no switch_l"):
-        switch_pair.read_sizes(CASES_FOLDER / "switch_sizes_no_length.toml")
-
-
-def test_garbled_sizes_file_fails():
-    with pytest.raises(ValueError, match="Expected value|Invalid"):
-        switch_pair.read_sizes(CASES_FOLDER / "switch_sizes_garbled.toml")
-
-
-def test_missing_sizes_file_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        switch_pair.read_sizes(tmp_path / "absent.toml")
-
-
 # PORTS
 @pytest.mark.parametrize("weight", switch_pair.WEIGHTS)
 def test_ports_match_schematic(weight):
-    assert schematic_ports(weight) == list(switch_pair.PORTS)
+    assert schematic_pins(schematic(weight)) == list(switch_pair.PORTS)
 
 
 @pytest.mark.parametrize("weight, sizes", CASES, ids=CASE_IDS)
 def test_port_labels_sit_on_their_own_met1(written, weight, sizes):
     layout = cell(written, weight, sizes)
     assert layout.top.name == f"kavit_switch_pair_w{weight}"
-    assert sorted(layout.labels) == sorted(schematic_ports(weight))
+    assert sorted(layout.labels) == sorted(schematic_pins(schematic(weight)))
     pieces = {}
     for label in layout.labels:
         net = layout.net(label)

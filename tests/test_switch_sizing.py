@@ -6,6 +6,7 @@ import pytest
 
 from kavit import spice
 from kavit.sizing import devices, switch, unit
+from shared import stack_operating_point
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = tomllib.loads((ROOT / "kavit" / "sizes.toml").read_text())
@@ -226,20 +227,8 @@ def test_lowest_cell_headroom_matches_an_operating_point_of_the_whole_stack(tmp_
     weight = int(SIZES["ss_lowest_drain_weight"])
     current = SIZES["unit_current_ua"] * 1e-6
     switch_geometry = unit.switch_geometry(SIZES["switch_w_per_unit"], weight, SIZES["switch_l"])
-    lines = devices.header("lowest cell at ss", "ss")
-    lines += ["Vavdd avdd 0 {vdd}", "Vdvdd dvdd 0 {vdd}",
-              f"Vbn vbn 0 {SIZES['ss_vbn_v']}", f"Vbc vbc 0 {SIZES['ss_vbc_v']}",
-              f"Rload avdd out {unit.LOAD}",
-              f"Xamux out dvdd sub 0 {spice.NFET} {devices.geometry(SIZES['amux_w'], SIZES['amux_l'])}",
-              f"Isub sub 0 {1e-3 - weight * current}",
-              f"Xswitch sub dvdd cd 0 {spice.NFET} {switch_geometry}",
-              f"Xcas cd vbc x 0 {spice.NFET} {devices.geometry(SIZES['cas_w'], SIZES['cas_l'])} m={weight}",
-              f"Xunit x vbn 0 0 {spice.NFET} {devices.geometry(SIZES['unit_w'], SIZES['unit_l'])} m={weight}",
-              ".control", "set num_threads=1", "op",
-              *devices.probes("Xunit", "unit"), *devices.probes("Xcas", "cas"),
-              "let vcd = v(cd)", "print vcd", "print vdsat_unit", "print vdsat_cas", "print id_unit",
-              ".endc", ".end"]
-    figures = spice.run("\n".join(lines) + "\n", tmp_path, expect=("vcd", "vdsat_unit", "vdsat_cas", "id_unit"))
+    cascode_geometry = f"{devices.geometry(SIZES['cas_w'], SIZES['cas_l'])} m={weight}"
+    figures = stack_operating_point(weight, switch_geometry, cascode_geometry, tmp_path)
     headroom = figures["vcd"] - figures["vdsat_unit"] - figures["vdsat_cas"]
     assert figures["id_unit"] == pytest.approx(weight * current, rel=0.05)
     assert headroom == pytest.approx(SIZES["ss_headroom_min_v"], abs=0.025)

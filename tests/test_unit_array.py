@@ -16,6 +16,7 @@ from kavit.layout import CELLS, unit_array, unit_source
 from kavit.netlist import netlist
 from kavit.sizing import unit
 from kavit.sizing.__main__ import write_sizes
+from shared import read_back, schematic_pins, trace_net
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES_FOLDER = ROOT / "tests" / "cases"
@@ -61,10 +62,6 @@ def renamed(rows, one, other):
 
 def mirrored(rows):
     return [" ".join(reversed(line.split())) for line in rows]
-
-
-def schematic_pins():
-    return re.findall(r"^C \{(?:ipin|opin|iopin)\.sym\}.*\blab=(\w+)", SCHEMATIC.read_text(), re.M)
 
 
 # ARRANGEMENT CHECK
@@ -249,11 +246,6 @@ def test_generator_refuses_a_reference_count_off_the_arrangement(tmp_path):
         unit_array.write(tmp_path / "bad.gds", sizes)
 
 
-def test_sizes_file_without_ref_units_fails():
-    with pytest.raises(ValueError, match="has no ref_units"):
-        unit_array.read_sizes(CASES_FOLDER / "array_sizes_no_ref_units.toml")
-
-
 def test_sizes_file_holds_the_line_that_the_sizing_writes(tmp_path):
     sizes = SimpleNamespace(unit_w=3.8, unit_l=2.5, cascode_w=1.695, cascode_l=0.35, unit_overdrive=0.3, figures={})
     model = SimpleNamespace(a_vth=0.004, a_beta=0.0007, sizes=[SimpleNamespace(samples=200)], seed=11)
@@ -282,12 +274,10 @@ class Layout:
     """Merged conductors of the written array, its unit instances and its top-level labels."""
 
     def __init__(self, path):
-        self.layout = db.Layout()
-        self.layout.read(str(path))
-        self.top = self.layout.top_cell()
+        self.layout, self.top = read_back(path)
         region = lambda layer: db.Region(self.top.begin_shapes_rec(self.layout.layer(*layer))).merged()
         self.layers = {key: region(layer) for key, layer in CONDUCTORS.items()}
-        self.cuts = {layer: region(layer) for layer, _, _ in CUTS}
+        self.cuts = [(region(layer), lower, upper) for layer, lower, upper in CUTS]
         self.labels = {}
         for layer, conductor in LABELS.items():
             for shape in self.top.shapes(self.layout.layer(*layer)).each():
@@ -298,18 +288,10 @@ class Layout:
 
     def net(self, label):
         """Every conductor joined to the metal under a label."""
-        net = {key: db.Region() for key in self.layers}
+        seeds = {}
         for conductor, point in self.labels[label]:
-            seed = db.Region(db.Box(point, point).enlarged(1, 1))
-            net[conductor] += self.layers[conductor].interacting(seed)
-        while True:
-            before = sum(region.count() for region in net.values())
-            for cut, lower, upper in CUTS:
-                for here, there in ((lower, upper), (upper, lower)):
-                    touched = self.cuts[cut] & net[here]
-                    net[there] = (net[there] + self.layers[there].interacting(touched)).merged()
-            if sum(region.count() for region in net.values()) == before:
-                return net
+            seeds.setdefault(conductor, []).append(point)
+        return trace_net(self.layers, self.cuts, seeds)
 
     def unit_pad(self):
         """The D pad of the unit cell in its own coordinates."""
@@ -352,17 +334,16 @@ def test_one_unit_source_instance_per_unit_and_dummy(array):
 
 
 def test_unit_cell_is_the_one_signed_off_alone(array, tmp_path):
-    alone = db.Layout()
-    alone.read(str(unit_source.write(tmp_path / "kavit_unit_source.gds")))
+    alone, alone_top = read_back(unit_source.write(tmp_path / "kavit_unit_source.gds"))
     for index in alone.layer_indexes():
         info = alone.get_info(index)
         mine = db.Region(array.unit.shapes(array.layout.layer(info.layer, info.datatype)))
-        theirs = db.Region(alone.top_cell().shapes(index))
+        theirs = db.Region(alone_top.shapes(index))
         assert (mine ^ theirs).is_empty(), f"{info.layer}/{info.datatype}"
 
 
 def test_port_labels_match_the_schematic_and_sit_on_metal(array):
-    pins = schematic_pins()
+    pins = schematic_pins(SCHEMATIC)
     assert sorted(array.labels) == sorted(pins)
     assert pins == unit_array.ports(REF_UNITS)
     for name, places in array.labels.items():
@@ -391,7 +372,7 @@ def test_ports_are_separate_nets(array):
 
 
 def test_placement_read_back_reproduces_the_arrangement(array):
-    cells, xs, ys = placement(array, schematic_pins())
+    cells, xs, ys = placement(array, schematic_pins(SCHEMATIC))
     assert cells == grid(unit_array.ARRANGEMENT)
     assert len({right - left for left, right in zip(xs, xs[1:])}) == 1
     assert len({top - bottom for bottom, top in zip(ys, ys[1:])}) == 1
