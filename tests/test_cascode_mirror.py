@@ -97,7 +97,7 @@ def test_one_reference_unit_is_accepted():
     assert mirror.reference_current(15.873e-6, inputs["ref_units"]) == pytest.approx(15.873e-6)
 
 
-def test_missing_sizes_file_fails(tmp_path):
+def test_missing_mirror_inputs_file_fails(tmp_path):
     with pytest.raises(SizingError, match="not found"):
         mirror.read_inputs(tmp_path / "absent.toml")
 

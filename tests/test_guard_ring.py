@@ -11,7 +11,7 @@ import pytest
 from kavit import pdk
 from kavit.check import guard_ring as checker
 from kavit.layout import guard_ring, switch_driver, unit_source
-from kavit.layout.device import Shapes, edges
+from kavit.layout.device import Shapes
 
 ROOT = Path(__file__).resolve().parents[1]
 PATCH = ROOT / "tests" / "faults" / "guard_ring_gap.patch"
@@ -300,7 +300,7 @@ def test_worst_contact_distance_in_both_orders(tmp_path):
 
 @pytest.mark.parametrize("side", guard_ring.SIDES)
 def test_side_without_contacts_fails(tmp_path, side):
-    ring = draw(tmp_path / "ring.gds", "nwell", edit=remove_contacts(side, 100, 1))
+    draw(tmp_path / "ring.gds", "nwell", edit=remove_contacts(side, 100, 1))
     result = run(tmp_path / "ring.gds", "nwell")
     assert failures(result, "contacts:"), result.passed
 
