@@ -19,6 +19,17 @@ def read_back(path):
     return layout, layout.top_cell()
 
 
+def labels(layout, cell, layer):
+    """The texts of one layer of a cell, as {text: point}."""
+    return {shape.text.string: shape.text.trans.disp
+            for shape in cell.shapes(layout.layer(*layer)).each() if shape.is_text()}
+
+
+def under(metal, point):
+    """The shapes of metal that a label at point sits on."""
+    return metal.interacting(db.Region(db.Box(point, point).enlarged(1, 1)))
+
+
 def schematic_pins(schematic):
     """Labels of the ipin, opin and iopin symbols of an xschem schematic, in the order it lists them."""
     return PIN.findall(Path(schematic).read_text())
@@ -33,7 +44,7 @@ def trace_net(layers, cuts, seeds):
     net = {key: db.Region() for key in layers}
     for conductor, points in seeds.items():
         for point in points:
-            net[conductor] += layers[conductor].interacting(db.Region(db.Box(point, point).enlarged(1, 1)))
+            net[conductor] += under(layers[conductor], point)
 
     while True:
         before = sum(region.count() for region in net.values())

@@ -14,7 +14,7 @@ from kavit.netlist import netlist
 from kavit.sizing import driver, mirror, unit
 from kavit.sizing.__main__ import write_sizes
 from kavit.sizing.unit import SizingError
-from shared import read_back, schematic_pins
+from shared import read_back, schematic_pins, under
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -269,8 +269,7 @@ def test_port_labels_sit_on_metal(gds):
         for shape in top.shapes(layout.layer(*label_layer)).each():
             if shape.is_text():
                 point = shape.text.trans.disp
-                assert not metal.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).is_empty(), \
-                    shape.text.string
+                assert not under(metal, point).is_empty(), shape.text.string
                 labels[shape.text.string] = label_layer
     assert sorted(labels) == sorted(schematic_pins(SCHEMATIC))
     assert labels["VBN"] == labels["VBC"] == pdk.MET2_LABEL

@@ -10,7 +10,7 @@ from kavit import pdk
 from kavit.layout import CELLS, cascode_mirror, switch_driver, switch_pair, unit_array, unit_source
 from kavit.layout.device import Nfet
 from kavit.netlist import netlist
-from shared import read_back, schematic_pins
+from shared import labels, read_back, schematic_pins, under
 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "xschem" / "kavit_unit_source.sch"
@@ -55,13 +55,10 @@ def test_port_labels_on_met1(gds):
     layout, top = read_back(gds)
     assert top.name == "kavit_unit_source"
     metal = db.Region(top.begin_shapes_rec(layout.layer(*pdk.MET1)))
-    labels = {}
-    for shape in top.shapes(layout.layer(*pdk.MET1_LABEL)).each():
-        if shape.is_text():
-            labels[shape.text.string] = shape.text.trans.disp
-    assert sorted(labels) == sorted(schematic_pins(SCHEMATIC))
-    for name, point in labels.items():
-        assert not metal.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).is_empty(), name
+    ports = labels(layout, top, pdk.MET1_LABEL)
+    assert sorted(ports) == sorted(schematic_pins(SCHEMATIC))
+    for name, point in ports.items():
+        assert not under(metal, point).is_empty(), name
 
 
 # OUTLINE

@@ -13,7 +13,7 @@ from kavit.layout import switch_driver
 from kavit.layout.device import Row
 from kavit.netlist import netlist
 from kavit.sizing import driver
-from shared import read_back, schematic_pins
+from shared import labels, read_back, schematic_pins, under
 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "xschem" / "kavit_switch_driver.sch"
@@ -87,13 +87,10 @@ def test_port_labels_on_met1(gds):
     layout, top = read_back(gds)
     assert top.name == "kavit_switch_driver"
     metal = db.Region(top.shapes(layout.layer(*pdk.MET1)))
-    labels = {}
-    for shape in top.shapes(layout.layer(*pdk.MET1_LABEL)).each():
-        if shape.is_text():
-            labels[shape.text.string] = shape.text.trans.disp
-    assert sorted(labels) == sorted(schematic_pins(SCHEMATIC))
-    for name, point in labels.items():
-        assert not metal.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).is_empty(), name
+    ports = labels(layout, top, pdk.MET1_LABEL)
+    assert sorted(ports) == sorted(schematic_pins(SCHEMATIC))
+    for name, point in ports.items():
+        assert not under(metal, point).is_empty(), name
 
 
 # OUTLINE

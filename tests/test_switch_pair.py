@@ -9,7 +9,7 @@ import pytest
 from kavit import pdk
 from kavit.layout import CELLS, switch_pair
 from kavit.netlist import netlist
-from shared import read_back, schematic_pins, trace_net
+from shared import labels, read_back, schematic_pins, trace_net
 
 ROOT = Path(__file__).resolve().parents[1]
 OTHER_SIZES = {"switch_w_per_unit": 2.5, "switch_l": 0.18}
@@ -42,10 +42,7 @@ class Layout:
         self.layers["sd"] = (self.diff - self.layers["poly"]).merged()
         cuts = {layer: region(layer) for layer in (pdk.LICON, pdk.MCON, pdk.VIA1)}
         self.cuts = [(cuts[layer], lower, upper) for layer, lower, upper in CUTS]
-        self.labels = {}
-        for shape in self.top.shapes(self.layout.layer(*pdk.MET1_LABEL)).each():
-            if shape.is_text():
-                self.labels[shape.text.string] = shape.text.trans.disp
+        self.labels = labels(self.layout, self.top, pdk.MET1_LABEL)
 
     def net(self, label):
         """Every conductor joined to the met1 under a label."""

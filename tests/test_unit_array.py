@@ -16,7 +16,7 @@ from kavit.layout import CELLS, unit_array, unit_source
 from kavit.netlist import netlist
 from kavit.sizing import unit
 from kavit.sizing.__main__ import write_sizes
-from shared import read_back, schematic_pins, trace_net
+from shared import labels, read_back, schematic_pins, trace_net, under
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES_FOLDER = ROOT / "tests" / "cases"
@@ -296,11 +296,9 @@ class Layout:
     def unit_pad(self):
         """The D pad of the unit cell in its own coordinates."""
         metal = db.Region(self.unit.shapes(self.layout.layer(*pdk.MET1)))
-        for shape in self.unit.shapes(self.layout.layer(*pdk.MET1_LABEL)).each():
-            if shape.is_text() and shape.text.string == "D":
-                point = shape.text.trans.disp
-                return metal.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).merged()
-        raise AssertionError("no D label in kavit_unit_source")
+        points = labels(self.layout, self.unit, pdk.MET1_LABEL)
+        assert "D" in points, "no D label in kavit_unit_source"
+        return under(metal, points["D"]).merged()
 
 
 @pytest.fixture(scope="module")
@@ -348,7 +346,7 @@ def test_port_labels_match_the_schematic_and_sit_on_metal(array):
     assert pins == unit_array.ports(REF_UNITS)
     for name, places in array.labels.items():
         for conductor, point in places:
-            touched = array.layers[conductor].interacting(db.Region(db.Box(point, point).enlarged(1, 1)))
+            touched = under(array.layers[conductor], point)
             assert not touched.is_empty(), f"{name} is not on {conductor}"
 
 
@@ -380,11 +378,8 @@ def test_placement_read_back_reproduces_the_arrangement(array):
 
 def test_ring_dummies_have_their_gates_on_vss_and_the_rest_on_the_bias(array):
     metal = db.Region(array.unit.shapes(array.layout.layer(*pdk.MET1))).merged()
-    straps = {}
-    for shape in array.unit.shapes(array.layout.layer(*pdk.MET1_LABEL)).each():
-        if shape.is_text() and shape.text.string in ("VBN", "VBC"):
-            point = shape.text.trans.disp
-            straps[shape.text.string] = metal.interacting(db.Region(db.Box(point, point).enlarged(1, 1)))
+    points = labels(array.layout, array.unit, pdk.MET1_LABEL)
+    straps = {name: under(metal, points[name]) for name in ("VBN", "VBC")}
     nets = {name: array.net(name)["met1"] for name in ("VBN", "VBC", "VSS")}
     xs = sorted({instance.trans.disp.x for instance in array.instances})
     ys = sorted({instance.trans.disp.y for instance in array.instances})
