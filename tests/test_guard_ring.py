@@ -242,6 +242,30 @@ def test_widest_of_two_gaps_in_both_orders(tmp_path, around):
     assert "widest gap 1.200 um" in answers[0][0]
 
 
+def test_gap_is_measured_across_the_whole_side_when_the_right_edge_is_notched(tmp_path):
+    """A notch in the outer edge of the right side narrows that side where it is measured from the right."""
+    notch = lambda ring: db.Box(ring.tap_outer.right - 50, ring.tap_outer.center().y - 50,
+                                ring.tap_outer.right + 10, ring.tap_outer.center().y + 50)
+    draw(tmp_path / "ring.gds", "ptap", edit=both(cut(bottom_cut(1200, 5)), cut(notch)))
+    gaps = failures(run(tmp_path / "ring.gds", "ptap"), "P+ tap")
+    assert gaps and "widest gap 0.005 um" in gaps[0], gaps
+
+
+def test_gap_in_a_tap_loop_round_a_flat_hole(tmp_path):
+    """A bare P+ tap loop round a 3.0 x 0.5 um hole, cut 5 nm wide in its bottom side. A side measured one
+    grid cell too wide would reach across the hole, and no hole would be left to close."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell("ring_test")
+    loop = gdstk.boolean(gdstk.rectangle((-0.41, -0.41), (3.41, 0.91)), gdstk.rectangle((0, 0), (3, 0.5)), "not")
+    loop = gdstk.boolean(loop, gdstk.rectangle((1.2, -0.5), (1.205, 0.1)), "not")
+    for polygon in loop:
+        polygon.layer, polygon.datatype = pdk.TAP
+    cell.add(*loop, gdstk.rectangle((-0.6, -0.6), (3.6, 1.1), *pdk.PSDM))
+    library.write_gds(str(tmp_path / "ring.gds"))
+    gaps = failures(run(tmp_path / "ring.gds", "ptap"), "P+ tap")
+    assert gaps and "widest gap 0.005 um" in gaps[0], gaps
+
+
 def test_missing_side_reports_its_length(tmp_path):
     ring = draw(tmp_path / "ring.gds", "ptap", edit=cut(lambda ring: db.Box(
         ring.tap_outer.left - 10, ring.tap_inner.bottom, ring.tap_inner.left, ring.tap_inner.top)))
@@ -433,7 +457,24 @@ def test_device_outside_the_ring_fails(tmp_path):
     def edit(shapes, ring):
         shapes.add(pdk.DIFF, ring.outer.right + 1000, 0, ring.outer.right + 2000, 1000)
     draw(tmp_path / "ring.gds", "ptap", edit=edit)
-    assert failures(run(tmp_path / "ring.gds", "ptap"), "content:")
+    found = failures(run(tmp_path / "ring.gds", "ptap"), "content:")
+    assert len(found) == 1 and found[0].startswith("content: a diffusion shape at "), found
+
+
+def test_poly_outside_the_ring_is_named_as_poly(tmp_path):
+    def edit(shapes, ring):
+        shapes.add(pdk.POLY, ring.outer.right + 1000, 0, ring.outer.right + 2000, 1000)
+    draw(tmp_path / "ring.gds", "ptap", edit=edit)
+    found = failures(run(tmp_path / "ring.gds", "ptap"), "content:")
+    assert len(found) == 1 and found[0].startswith("content: a poly shape at "), found
+
+
+@pytest.mark.parametrize("point, expected", [
+    ((5, 10), [0]), ((5, 20), [0]), ((0, 15), [0]), ((10, 15), [0]),
+    ((5, 9), []), ((5, 21), []), ((-1, 15), []), ((11, 15), []),
+])
+def test_points_on_an_edge_are_contained(point, expected):
+    assert checker.containing([point], [gdstk.rectangle((0, 10), (10, 20))]) == expected
 
 
 # CHECK: A RING AROUND ABUTTED CELLS THAT HAVE TAP RINGS OF THEIR OWN

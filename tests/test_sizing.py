@@ -1,6 +1,8 @@
 import math
+import os
 import tomllib
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -129,6 +131,35 @@ def test_fit_recovers_a_planted_coefficient_in_either_order():
     assert pelgrom.fit(results[::-1])[0] == pytest.approx(3.5e-3)
 
 
+@pytest.mark.parametrize("width, length", [(0.5, 2.0), (2.0, 0.5)])
+def test_sigma_beta_of_a_device_under_one_square_micron(width, length):
+    model = pelgrom.Pelgrom(4e-3, 1e-2, [], 11, "tt")
+    assert model.sigma_beta(width, length) == pytest.approx(1e-2)
+
+
+def test_sigma_beta_falls_with_the_root_of_the_area():
+    model = pelgrom.Pelgrom(4e-3, 1e-2, [], 11, "tt")
+    assert model.sigma_beta(4.0, 4.0) == pytest.approx(1e-2 / 4)
+    assert model.sigma_beta(1.0, 1.0) == pytest.approx(1e-2)
+
+
+@pytest.mark.parametrize("width, length", [(0.0, 2.0), (2.0, 0.0), (-1.0, 2.0)])
+def test_sigma_of_an_empty_device_fails(width, length):
+    model = pelgrom.Pelgrom(4e-3, 1e-2, [], 11, "tt")
+    with pytest.raises(ValueError, match="must be positive"):
+        model.sigma_beta(width, length)
+    with pytest.raises(ValueError, match="must be positive"):
+        model.sigma_vth(width, length)
+
+
+def test_unit_sigma_adds_both_terms_in_quadrature_by_hand():
+    """gm/Id 5 /V and 4 mV um over 2 x 2 um give 1 %; 1.5 % um over 2 um gives 0.75 %; together 1.25 %."""
+    model = pelgrom.Pelgrom(4e-3, 1.5e-2, [], 11, "tt")
+    point = SimpleNamespace(gm_over_id=5.0)
+    assert unit.sigma_unit(point, model, 2.0, 2.0) == pytest.approx(0.0125)
+    assert unit.sigma_unit(point, pelgrom.Pelgrom(4e-3, 0.0, [], 11, "tt"), 2.0, 2.0) == pytest.approx(0.01)
+
+
 def test_fit_needs_three_sizes():
     result = pelgrom.SizeResult(2.0, 2.0, 100, 1e-3, 0.0, 0.5, 1e-4)
     with pytest.raises(ValueError, match="three or more"):
@@ -192,6 +223,21 @@ def test_a_deck_with_an_error_fails(tmp_path):
     deck = "broken deck\nX1 a b nosuchmodel\n.control\nop\n.endc\n.end\n"
     with pytest.raises(spice.SpiceError):
         spice.run(deck, tmp_path)
+
+
+def test_a_failed_run_reports_the_end_of_its_output(tmp_path, monkeypatch):
+    """The last 2000 characters of a run that exits 1 are in the message, and nothing before them."""
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    fake = bin_folder / "ngspice"
+    fake.write_text("#!/bin/sh\nprintf '%3000s' '' | tr ' ' A\nprintf '%2000s' '' | tr ' ' B\nexit 1\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+    with pytest.raises(spice.SpiceError, match="exited 1") as failure:
+        spice.run("tail deck\n.end\n", tmp_path / "run")
+    message = str(failure.value)
+    assert message.endswith("B" * 2000)
+    assert "A" not in message.split(":\n", 1)[1]
 
 
 def test_a_figure_the_deck_never_printed_fails(tmp_path):

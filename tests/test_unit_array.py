@@ -206,6 +206,10 @@ def test_garbled_arrangement_fails(arrangement, message):
         rules.check(arrangement, REF_UNITS)
 
 
+def test_smallest_arrangement_parses():
+    assert rules.parse(["dummy dummy dummy"] * 3) == [["dummy"] * 3] * 3
+
+
 def test_rows_of_unequal_length_fail():
     with pytest.raises(ArrangementError, match="rows differ in length: 17, 18 names"):
         rules.check(case("arrangement_uneven_rows.txt"), REF_UNITS)

@@ -219,7 +219,8 @@ class UnitSizes:
 
 
 def sigma_unit(point, pelgrom, width, length):
-    return point.gm_over_id * pelgrom.sigma_vth(width, length)
+    """Relative current sigma of one unit: the threshold term and the current-factor term in quadrature."""
+    return math.hypot(point.gm_over_id * pelgrom.sigma_vth(width, length), pelgrom.sigma_beta(width, length))
 
 
 def smallest_passing(entries, target):
@@ -335,6 +336,7 @@ def size(limits_path, work, pelgrom, amux_width=AMUX_WIDTH, switch_width=SWITCH_
                 figures = {
                     "unit_current_ua": current * 1e6, "z": z, "transition_units": transition_units,
                     "sigma_unit_target": sigma_target, "sigma_unit": unit["sigma"],
+                    "sigma_unit_beta": pelgrom.sigma_beta(unit["w"], unit["l"]),
                     "sigma_dnl_lsb": unit["sigma"] * math.sqrt(transition_units),
                     "sigma_inl_lsb": unit["sigma"] * inl_sigma_factor(),
                     "ro_target_ohm": ro_inl, "z10m_target_ohm": z_psrr,

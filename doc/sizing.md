@@ -2,7 +2,7 @@
 
 Each sub-DAC sinks 1 mA through 63 unit sources, so the unit carries 15.873 uA. The unit is an `nfet_01v8` current source under an `nfet_01v8` cascode. Its area is set by the DNL limit and its cascode by the output impedance that INL and PSRR need. Both must fit under the cascode drain at ss, where the AMUX and switch gates sit at DVDD = 1.62 V.
 
-All figures below come from one run of `.venv/bin/python -m kavit.sizing` on the tree of commit 63a0f9d, on 2026-12-19, which wrote `kavit/sizes.toml` (10 min 17 s wall, 15.1 CPU minutes, two ngspice runs at a time, with other work on the machine). Every ngspice run had its own folder under `build/sizing/`, one thread and a fixed seed. The whole sizing, mirror step included, was run again on commit 95af8f9 on 2026-12-20 as `.venv/bin/python -m kavit.sizing --out /tmp/sizes_rerun.toml --work build/sizing_rerun` (11 min 24 s wall, 16.4 CPU minutes, with a CI run beside it), and it wrote a file identical to the committed `kavit/sizes.toml`.
+All figures below come from one run of `.venv/bin/python -m kavit.sizing` on the tree of commit 63a0f9d, on 2026-12-19, which wrote `kavit/sizes.toml` (10 min 17 s wall, 15.1 CPU minutes, two ngspice runs at a time, with other work on the machine). Every ngspice run had its own folder under `build/sizing/`, one thread and a fixed seed. The whole sizing, mirror step included, was run again on commit 95af8f9 on 2026-12-20 as `.venv/bin/python -m kavit.sizing --out /tmp/sizes_rerun.toml --work build/sizing_rerun` (11 min 24 s wall, 16.4 CPU minutes, with a CI run beside it), and it wrote a file identical to the committed `kavit/sizes.toml`. Once the current-factor term was added to the unit's sigma, the sizing was run on the tree of commit 87680d0 with that change, on 2026-12-20, as `.venv/bin/python -m kavit.sizing --out /tmp/sizing_run/sizes.toml --work /tmp/sizing_run/work --jobs 4` (6 min 23 s wall, 13.7 CPU minutes). Every size came out the same, and only the sigma figures moved, by 0.06 % of their value at most. Its file is the committed one, and the unit table below is taken from it.
 
 The unit, the cascode and the switch pair are sized together. The first pass takes the widest switch in the search (4 um a unit), which leaves the most headroom, so the unit is the smallest that any switch allows. The switch width is then searched with that unit and cascode, and the two steps repeat until the search returns the width that the unit and cascode were chosen with. The run above took the 2.9 / 2.5 um unit on the first pass, and settled on the second pass with a switch of 3.0 um a unit.
 
@@ -19,20 +19,20 @@ The kit's mismatch models were simulated with single devices at four sizes (sect
 | 4 / 4 | 200 | 0.926 | 0.005 % |
 | 8 / 4 | 200 | 0.608 | 0.005 % |
 
-A least-squares fit of sigma = A / sqrt(WL) gives A_Vth = 4.149 mV um for one device (5.867 mV um for the difference of a pair) and A_beta = 0.065 % um. The kit varies only the threshold (`delvto`), with a matching constant of 3.356 mV um and small-width and short-length factors, so the current-factor term is a fitting residue and the threshold term decides the unit. The fit lies above the kit's constant because its small-width factor is 1.13 at W = 2 um and near 1.0 at the unit's width, so the prediction for the unit is on the safe side.
+A least-squares fit of sigma = A / sqrt(WL) gives A_Vth = 4.149 mV um for one device (5.867 mV um for the difference of a pair) and A_beta = 0.065 % um. The kit varies only the threshold (`delvto`), with a matching constant of 3.356 mV um and small-width and short-length factors, so the current-factor term is mostly a fitting residue and the threshold term decides the unit. The sizing still carries both terms. The fit lies above the kit's constant because its small-width factor is 1.13 at W = 2 um and near 1.0 at the unit's width, so the prediction for the unit is on the safe side.
 
 ## Unit
 
 The worst DNL step is code 7 to 8, where the unary cell of weight 8 turns on and the binary cells of weight 4, 2 and 1 turn off. Fifteen units take part, so sigma(DNL) is sqrt(15) times the unit's relative current sigma. A sub-DAC has seven such steps, and the DNL row takes the worse of two sub-DACs in each of 120 fixed-seed samples (40 at each corner). For the worst of these 1680 steps to stay inside the limit with 99 % confidence, each step needs z = 4.527. With 80 % of the 0.25 LSB limit given to random mismatch, the rest being left to gradients and output impedance, the unit needs sigma(I)/I <= 1.141 %.
 
-For overdrives of 0.40 V down to 0.20 V (at tt), the code sized the width for each length from 0.5 um to 8 um at 15.873 uA, and took the smallest device whose sigma, gm/Id times A_Vth / sqrt(WL), met the target at tt, ss and ff. It then took the largest overdrive that leaves the headroom below.
+For overdrives of 0.40 V down to 0.20 V (at tt), the code sized the width for each length from 0.5 um to 8 um at 15.873 uA, and took the smallest device whose sigma met the target at tt, ss and ff. That sigma is gm/Id times A_Vth / sqrt(WL) and A_beta / sqrt(WL) added in quadrature, and for the chosen unit the second term is 0.024 %. It then took the largest overdrive that leaves the headroom below.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | unit W / L | 2.9 / 2.5 um | | |
 | overdrive Vgs - Vth | 0.350 V | 0.416 V | 0.277 V |
 | gm/Id | 5.47 /V | 4.68 /V | 6.74 /V |
-| predicted sigma(I)/I | 0.842 % | 0.722 % | 1.038 % |
+| predicted sigma(I)/I | 0.842 % | 0.722 % | 1.039 % |
 
 At the worst corner (ff) this is sigma(DNL) = 0.040 LSB and sigma(INL) = 0.041 LSB (endpoint fit, sqrt(31 x 32 / 63) unit sigmas at mid-scale). `test_predicted_unit_sigma_matches_a_direct_mismatch_run` runs 200 units of the chosen size (seed 23, tt, at the unit's own gate and drain bias) and holds the measured sigma within 0.75 to 1.33 times the prediction. The earlier 3.8 / 2.5 um unit measured 0.767 % there, 12 % below its prediction.
 
