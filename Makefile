@@ -1,7 +1,7 @@
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 BUILD := build
-CELLS := kavit_unit_source kavit_switch_pair_w1 kavit_switch_pair_w2 kavit_switch_pair_w4 kavit_switch_pair_w8 kavit_switch_driver kavit_unit_array kavit_cascode_mirror
+CELLS := kavit_unit_source kavit_switch_pair_w1 kavit_switch_pair_w2 kavit_switch_pair_w4 kavit_switch_pair_w8 kavit_switch_driver kavit_unit_array kavit_cascode_mirror kavit_subdac kavit_dac_core
 SIZES := kavit/sizes.toml
 XSCHEMRC := xschem/xschemrc
 
@@ -34,6 +34,12 @@ $(BUILD)/netlist/%.spice: $(VENV)/installed xschem/%.sch $(SIZES) $(XSCHEMRC)
 	$(PYTHON) -m kavit.netlist xschem/$*.sch $@
 
 $(BUILD)/netlist/kavit_unit_array.spice: xschem/kavit_unit_source.sch xschem/kavit_unit_source.sym
+$(BUILD)/netlist/kavit_subdac.spice: xschem/kavit_switch_pair_w1.sch xschem/kavit_switch_pair_w1.sym \
+	xschem/kavit_switch_pair_w2.sch xschem/kavit_switch_pair_w2.sym xschem/kavit_switch_pair_w4.sch xschem/kavit_switch_pair_w4.sym \
+	xschem/kavit_switch_pair_w8.sch xschem/kavit_switch_pair_w8.sym
+$(BUILD)/netlist/kavit_dac_core.spice: xschem/kavit_unit_array.sch xschem/kavit_unit_array.sym \
+	xschem/kavit_subdac.sch xschem/kavit_subdac.sym xschem/kavit_cascode_mirror.sch xschem/kavit_cascode_mirror.sym \
+	xschem/kavit_unit_source.sch xschem/kavit_unit_source.sym
 
 # TESTS
 unit: build

@@ -1,5 +1,9 @@
 bias: cascode mirror and unit array, with a weight-8 cell behind its switch
 
+* OPTIONS
+* The array is extracted with resistance, which KLU solves some ten times faster
+.options klu
+
 * PARAMETERS
 .param iunit={1m/63}
 .param iref={2*iunit}

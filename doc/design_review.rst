@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ``kavit_dac`` went through one design review before work started, and its nine findings are DR1 to DR9. A second reading of the plan and the specification brought four more cases, R2-1 to R2-4. Each row below gives the failing case, its severity, the fix, and the test or run that shows the fix holds. Where that test or run belongs to a part not built yet, the state says so and names the row of ``signoff/pending`` that keeps it open.
+The plan of ``kavit_dac`` went through one design review before work started, and its nine findings are DR1 to DR9. A second reading of the plan and the specification brought four more cases, R2-1 to R2-4, and a third reading of the block phase brought five, R3-1 to R3-5. Each row below gives the failing case, its severity, the fix, and the test or run that shows the fix holds. Where that test or run belongs to a part not built yet, the state says so and names the row of ``signoff/pending`` that keeps it open.
 
 Severity is taken from the failing case alone:
 
@@ -96,7 +96,37 @@ Severity is taken from the failing case alone:
      - high
      - switch_pair is the steering quad alone, and switch_driver is a primitive of its own in the DVDD strip. The guard-ring check also fails on a DVDD device on the analog side of the ring.
      - So far, the drc, lvs and pex items of ``kavit_switch_pair_w1`` to ``_w8`` and ``kavit_switch_driver`` in ``signoff run signoff/kavit_dac.toml``: LVS matches each switch pair to a schematic of its two nfets alone, and the driver, with its pfets on DVDD, is a cell of its own. ``tests/test_guard_ring.py`` places a switch driver inside an N-well ring and the ring check fails. The block's own N-well ring around the DVDD strip comes with the block.
-     - partly covered: cells split and ring check tested, the block's ring is not built yet (``kavit:cell:subdac``, ``kavit:cell:amux``)
+     - partly covered: cells split and ring check tested, the block's ring is not built yet (``kavit:cell:amux`` and the block's specification rows)
+   * - R3-1
+     - Driver strips drawn inside N-well rings of their own put DVDD cells inside an N-well ring, so every clean block fails the ring check. The only pass left is to name another cell as DVDD, which switches the R2-4 guard off.
+     - high
+     - The N-well ring surrounds the analog part inside its P-tap ring, and the driver strips and the clock buffer sit outside it. The core holds no DVDD device.
+     - ``tests/test_dac_core.py``: ``test_the_core_holds_no_dvdd_cell`` and ``test_core_ring_passes_the_ring_check`` (the core's P-tap ring, kind ptap, net VSS). The block's N-well ring and its fault come with the block.
+     - partly covered: the block is not built yet (its specification rows in ``signoff/pending``)
+   * - R3-2
+     - The CI budget rested on 450 extracted devices where the block has about 1,300, so a tone run takes about 150 s and the transient rows alone about 88 minutes of CI on two cores.
+     - medium
+     - The block's specification benches run on its capacitance-only extraction, and the rows of the core, AMUX and clock benches hold the resistance of the rails, lines and phase nets. The tone record is 10 samples, with targets of 60 s a tone run and 25 s a static run.
+     - ``doc/budget.md``, with the core bench's measured time on the core extracted with resistance. The timed tone run comes with the block.
+     - partly covered: ``kavit:extraction:block_rc``, the tone run is not made yet
+   * - R3-3
+     - A unit at twice its width is wider than the unit cell and the channels beside it are full, while a wider switch pair leaves the cell's current unchanged, so the msb_double_width fault as first written is never caught.
+     - medium
+     - The fault doubles the width of the eight unit sources of one B8 group, and in the patched copy the array generator takes its column pitch from the widest unit.
+     - The faults ``msb_double_width_inl`` and ``msb_double_width_image`` in ``signoff run signoff/kavit_dac.toml``.
+     - open: not planted yet (``kavit:fault:msb_double_width_inl``, ``kavit:fault:msb_double_width_image``)
+   * - R3-4
+     - Magic's resistance extraction can fail on a cell with no MOS device, so a plan that extracts ``kavit_load`` with resistance leaves its pex failing.
+     - medium
+     - ``kavit_load`` is extracted with capacitance only when signed off alone. Its resistance is held to 200 ohm by a test of ours, and its wiring resistance is taken in the block's extraction.
+     - The load's own test and its pex item.
+     - open: not built yet (``kavit:cell:amux``)
+   * - R3-5
+     - Seven central binary units 2.8 % low give weight errors of -0.100, -0.050, -0.025 and +0.025 LSB, which a 0.1 LSB weight-error row passes, while the binary-to-unary step carries 0.20 LSB of systematic DNL and mismatch_dnl fails only once the core is closed.
+     - high
+     - The core bench also holds the step at every binary-to-unary transition, the weight-8 cell's error less those of the weight-4, 2 and 1 cells, at 0.05 LSB or less.
+     - The row ``core_step_error`` of the ``core`` bench on the core extracted with resistance, at tt, ss and ff in ``signoff run signoff/kavit_dac.toml``. ``tests/test_measure_core.py`` plants weight errors that are each inside 0.1 LSB and a step of 0.175 LSB, and the step figure reads it.
+     - covered
 
 Probe of the image read-out
 ---------------------------

@@ -9,7 +9,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 REVIEW = ROOT / "doc" / "design_review.rst"
 CASES = Path(__file__).resolve().parent / "cases"
-IDS = [f"DR{index}" for index in range(1, 10)] + [f"R2-{index}" for index in range(1, 5)]
+IDS = ([f"DR{index}" for index in range(1, 10)] + [f"R2-{index}" for index in range(1, 5)]
+       + [f"R3-{index}" for index in range(1, 6)])
 SEVERITIES = {"high", "medium", "low"}
 COLUMNS = ["ID", "Failing case", "Severity", "Fix or reason for none", "Test or run that covers it", "State"]
 

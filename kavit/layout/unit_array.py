@@ -80,6 +80,8 @@ BUS = snap_up(max(D(pdk.MET3_WIDTH), VIA2 + 2 * D(pdk.MET3_VIA2_ENCLOSURE)))
 BUS_PITCH = BUS + D(pdk.MET3_SPACE)
 BUS_END = VIA2 // 2 + D(pdk.MET3_VIA2_ENCLOSURE)
 EDGE_MARGIN = snap_up(max(D(pdk.MET3_SPACE) // 2, D(pdk.MET2_VIA2_END_ENCLOSURE)))
+STACK = snap_up(max(VIA1 + 2 * D(pdk.MET2_VIA1_END_ENCLOSURE), VIA2 + 2 * D(pdk.MET2_VIA2_END_ENCLOSURE)))
+STRAP = 2000  # met3 VSS strap over each inner row boundary, and the spines that join them
 
 
 def read_sizes(path=SIZES):
@@ -332,6 +334,21 @@ def draw(layout, sizes=None, arrangement=ARRANGEMENT):
             shapes.add(pdk.MET1, plan.x(last_column) + width, y + rail.bottom, ring.metal_inner.right, y + rail.top)
     low, high = plan.vss_bridge(0)
     shapes.label(pdk.MET1_LABEL, "VSS", plan.x(0) + width + plan.channel // 2, (low + high) // 2)
+
+    # VSS STRAPS: met3 over every inner row boundary, on the rails through a via stack over each unit,
+    # joined by a met3 spine over each side of the ring. The met1 rails alone left the middle of the
+    # array 14 mV above the VSS label at 2 mA.
+    left, right = outline.left + EDGE_MARGIN, outline.right - EDGE_MARGIN
+    for row in range(1, plan.rows):
+        middle = plan.y(row)
+        for column in range(plan.columns):
+            x = plan.x(column) + width // 2
+            via1(shapes, x, middle - VIA1_PAD_HEIGHT // 2)
+            shapes.add(pdk.MET2, x - STACK // 2, middle - STACK // 2, x + STACK // 2, middle + STACK // 2)
+            shapes.add(pdk.VIA2, x - VIA2 // 2, middle - VIA2 // 2, x + VIA2 // 2, middle + VIA2 // 2)
+        shapes.add(pdk.MET3, left, middle - STRAP // 2, right, middle + STRAP // 2)
+    for x in (left, right - STRAP):
+        shapes.add(pdk.MET3, x, plan.y(1) - STRAP // 2, x + STRAP, plan.y(plan.rows - 1) + STRAP // 2)
 
     # PORTS: drain tracks out over the ring at their bus side, bias tracks at the bottom
     end = TRACK // 2

@@ -12,6 +12,8 @@ Each cell is drawn by its generator in `kavit/layout/`, takes its sizes from `ka
 | `kavit_switch_driver` | inverter and cross-coupled NAND2 pair from DVDD, N-well with an N+ tap to DVDD, P+ tap to VSS | 3.19 x 5.175 um, 16.51 um2 | pass |
 | `kavit_unit_array` | 126 units of sub-DACs A and B and two reference units, interleaved, in a ring of 52 dummies, all `kavit_unit_source`; drains on met2 and met3; P+ guard ring to VSS | 141.50 x 83.02 um, 11747 um2 | pass |
 | `kavit_cascode_mirror` | VBC branch of the low-voltage cascode bias: unit-sized copy device, pfet pair in an N-well ring to AVDD, cascode replica over a bottom device; P+ guard ring to VSS | 18.42 x 19.78 um, 364.35 um2 | pass |
+| `kavit_subdac` | one sub-DAC's switch row: seven weight-8 pairs and the weight-4, 2 and 1 pairs abutted, P and N lines on met3 | 71.08 x 6.99 um, 496.85 um2 | pass, in the run of its section |
+| `kavit_dac_core` | the unit array, sub-DAC A's row below it, B's row above it mirrored, the cascode mirror, P+ ring to VSS, extracted with resistance | 144.56 x 142.52 um, 20603 um2 | pass, in the run of its section |
 
 Every figure in this table, and the extracted wiring capacitance quoted below, comes from `signoff run signoff/kavit_dac.toml -v` on commit bc1485a on 2026-12-20, on the sizes of that commit, which gave the same figures as the run of f7c7d31 for every cell but the mirror, which that run did not hold. Older runs that a section quotes are named where they appear.
 
@@ -236,7 +238,7 @@ Every channel holds vertical met2 tracks 0.28 um wide at a 0.42 um pitch, one fo
 
 The VSS rails of abutting rows are joined in met1, and the bottom rails are bridged across every channel. The VBN and VBC straps are bridged across the channels between inner columns and joined by two met2 tracks in the channel right of the left ring column. Every dummy has its drain tied to its top VSS rail in the channel on its right. The straps of the ring dummies are their own, so they are tied to VSS as well, and the schematic holds each dummy with its drain and both gates on VSS.
 
-The guard ring's met1 is tied to the VSS rails of both side columns, row by row. The guard-ring check reads only the cell's own labels, so the D, VBN and VBC labels inside each placed `kavit_unit_source` are not taken for other nets on the ring.
+The guard ring's met1 is tied to the VSS rails of both side columns, row by row. A met3 strap 2 um wide runs over every row boundary from ring to ring, tied to the joined rails under it through a via1, a met2 pad and a via2 over the middle of every column, and a met3 spine of the same width over each side of the ring joins the straps. The straps lie wholly inside the units' rows, so they cross the drain tracks in the channels but none of the buses. The guard-ring check reads only the cell's own labels, so the D, VBN and VBC labels inside each placed `kavit_unit_source` are not taken for other nets on the ring.
 
 | Port | Net | Layer and place |
 |---|---|---|
@@ -252,6 +254,8 @@ The outline is 141.50 x 83.02 um (11747 um2), of which the array inside the ring
 The schematic `xschem/kavit_unit_array.sch` places `kavit_unit_source` through the symbol `xschem/kavit_unit_source.sym` as vector instances, one for each group and one of 52 dummies. It fixes two reference units, so a change of `ref_units` needs the schematic redrawn, and the tests fail until it is.
 
 ### Signoff
+
+The array carries both sub-DACs' full-scale current in its VSS rails, so it is extracted with resistance (`parasitics = "rc"`). `signoff run signoff/kavit_dac.toml --only drc,lvs,pex -v` on the working tree of commit ddd5c12 on 2026-12-20, with the straps, passes drc, lvs and pex with 1457 fF and 42099 resistors of extracted wiring. The figures of the rest of this section come from the earlier capacitance-only runs they name.
 
 `signoff run signoff/kavit_dac.toml -v` on commit f7c7d31 on 2026-12-19, with the 2.9 / 2.5 um unit, passes drc, lvs and pex for the cell with 360 devices and 24 ports, 11747 um2 and 1326 fF of extracted wiring. `python -m kavit.check guard_ring build/gds/kavit_unit_array.gds --cell kavit_unit_array --kind ptap --net VSS` passes on the same layout, and the `guard_ring_gap` fault of `signoff/kavit_dac.toml` runs that command on a clean and on a patched copy. On commit 3c69354, with the earlier 3.8 / 2.5 um unit, the stages took 14 s (drc), 7 s (lvs) and 7 s (pex) for all seven cells on two jobs, and `signoff extract signoff/kavit_dac.toml kavit_unit_array` alone took 7.6 s. The generator also drew the committed arrangement's mirror image and the arrangement widened by a column of dummies in the middle, and `signoff run signoff/kavit_dac.toml --only drc` passed both on commit 00c7db0 on 2026-12-19 (the generator is that of 3c69354). Their lvs was not run, because the schematic holds the committed arrangement's dummies only. `tests/test_unit_array.py` reads all three layouts back and finds each unit's drain on the port of its group.
 
@@ -272,8 +276,21 @@ The capacitance of each drain net, in fF, is the sum of the capacitors on it in 
 
 A's nets come out 0.4 to 1.0 fF above B's. With the earlier unit (commit 3c69354), 26 to 35 fF of a unary cell's total went to VSS and 38 to 48 fF to the drains of its own sub-DAC, mostly to the tracks beside its own in the channels, and VBC took 37.0 fF from each sub-DAC's drains, mostly because the run of every D pad to its channel lies 0.14 um above the VBC strap. In the run of f7c7d31 REF carries 11.27 fF, VBN 325.83 fF and VBC 206.35 fF.
 
+### VSS under load
+
+A block-sized deck of the extracted cells had lost 9 % of its full-scale current once the array carried resistance. We ran the array alone, extracted with resistance, at tt with KLU: every drain held at 0.87 V (the tt line voltage of the sizing), VBC held at 1.2698 V, and IREF of two unit currents into REF tied to VBN, as the core joins them. The deck was a throwaway in /tmp, on the working tree of commit ddd5c12 on 2026-12-20.
+
+| Run | VBN | Full scale of A and of B | Largest weight error | Largest step error |
+|---|---|---|---|---|
+| schematic netlist | 0.9033 V | 0.99976 mA | 0.000 LSB | 0.000 LSB |
+| extracted with resistance, before the straps | 0.9237 V | 0.99971 mA | 0.001 LSB | 0.002 LSB |
+| extracted with resistance, with the straps | 0.9237 V | 0.99976 mA | 0.001 LSB | 0.003 LSB |
+
+With the units' own reference on VBN the full scale stays within 0.05 % of the schematic's. The extracted netlist puts the array's VSS port about 14 mV below the taps of every unit (13.3 to 13.9 mV over all 180 units) and each unit's source another 3.9 mV above its tap, through the li1 of its own source connection. The reference units sit on the same VSS and see the same rise, so VBN rises with it (by 20 mV) and the currents hold. The 9 % came from an ideal VBN tied to the bench's ground, which the rise took off every unit's gate drive. The straps did not move the rise, because it lies between the extracted port and the rails and inside the units. They hold the rails of the whole array within 0.6 mV of each other. The rise is common to every unit, so it costs headroom, not matching, and the core must tie its ground to the array's at many points.
+
 ### Open points
 
+- The 14 mV between the extracted VSS port and the units' taps lowers the headroom of every cell at ss by as much. Where the extractor places the port of a net that has many labels was not found out.
 - The channels take 45 % of the width. A unit cell whose D pad could hold a via1 would let the columns abut, with the tracks over the cells.
 - A unary cell's drain carries about 70 fF of wiring and the weight-1 cell's about 12 fF. The switch sizing counts only the device capacitance at the common source (48 fF for the weight-8 cell at tt, `tt_switch_source_ff`), so its settling figures leave the array out. With the array's wiring the common-source time constant of the weight-8 cell comes to about 26 ps at tt instead of 10 ps, still small against the 2 ns of settling.
 - The unary drains of one sub-DAC couple to each other by up to 48 fF. A cell that switches while its sub-DAC drives the dump load disturbs its neighbours then, and they settle before the sub-DAC returns to the output.
@@ -281,6 +298,161 @@ A's nets come out 0.4 to 1.0 fF above B's. With the earlier unit (commit 3c69354
 ![kavit_unit_array](kavit_unit_array.png)
 
 The picture is generated by `python -m kavit.view build/gds/kavit_unit_array.gds doc/kavit_unit_array.png`, on commit f7c7d31.
+
+## kavit_subdac
+
+The row holds the ten switch pairs of one sub-DAC side by side: `kavit_switch_pair_w8` seven times (cells 8_0 to 8_6), then `kavit_switch_pair_w4`, `_w2` and `_w1`, left to right. Each pair is an instance of the cell that `switch_pair.draw` makes, the same cell that is signed off alone, and nothing inside it is redrawn. The pairs abut, so their VSS rails join along the top and bottom edges. The row has no ring of its own, because the core that places it draws the P-tap ring around everything. The core places it twice, as A below the array and as B above it, mirrored about the horizontal axis so that B's CS ports face the array too.
+
+| Port | Net | Layer |
+|---|---|---|
+| CS8_0 to CS8_6, CS4, CS2, CS1 | common source of each cell's pair, which the core joins to that cell's drain group in the array | met2 at the top edge, over the pair's middle |
+| GP8_0, GN8_0 to GP1, GN1 | gates of each pair, from its driver | met2 at the bottom edge, on the pair's GP and GN columns |
+| P | every pair's DP | met3 line, right edge |
+| N | every pair's DN | met3 line, right edge |
+| VSS | tap rings of all ten pairs | met1 rails along the top and bottom edges |
+
+The schematic `xschem/kavit_subdac.sch` lists the ports in this order and places the pairs through the symbols `kavit_switch_pair_w1.sym` to `_w8.sym`, whose pins CS, DP, DN, GP, GN and VSS follow the pairs' own schematics. `xschem/kavit_subdac.sym` carries the row's pins for the core's schematic.
+
+### Layout
+
+The P and N lines are met3, 2.0 um wide and 0.3 um apart, P above the pairs' middle and N below it. Both start at the first pair's DP column and end at the right edge, where P and N are labelled. Each pair's DP and DN met2 columns land on their line through a row of five via2 on a widened met2 pad. Every pair of a weight is tapped in the same place, and the N taps are the P taps mirrored about the pair's middle, so the pairs of a weight differ only in their distance from the port.
+
+The kit gives 6.8 mA/um as the average current density of met3 at Tj = 90 C (`DCCURRENTDENSITY` in `libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef` under the PDK), so 1 mA needs 0.15 um of met3, and a via2 needs 0.33 um to land. We draw 2.0 um, which keeps the IR drop of the line itself below 1 mV at full scale (0.91 mV up to the first pair's tap, from the sheet resistance of 0.047 ohm/sq). The same file allows 0.48 mA in one via2 and a weight-8 pair carries 0.127 mA, so one via2 would do. Five cut the via resistance to about 0.7 ohm. The generator refuses a line that carries less than 1 mA at the kit's density or that cannot land a via2.
+
+Each CS column rises from a via1 on the pair's CS rail, in the middle of the quad, to the top edge. The pair's GP and GN columns are extended down to the bottom edge. The CS column also runs down under the N line and the GP column up over the P line, so that CS, GP and GN each cross both lines over the same area. Without these stubs CS would couple to the P line only and GP mostly to the N line. The outline is 71.08 x 6.99 um. The port positions, in um from the left edge, are:
+
+| Cell | CS | GP | GN |
+|---|---|---|---|
+| 8_0 | 4.220 | 4.865 | 5.295 |
+| 8_1 | 12.660 | 13.305 | 13.735 |
+| 8_2 | 21.100 | 21.745 | 22.175 |
+| 8_3 | 29.540 | 30.185 | 30.615 |
+| 8_4 | 37.980 | 38.625 | 39.055 |
+| 8_5 | 46.420 | 47.065 | 47.495 |
+| 8_6 | 54.860 | 55.505 | 55.935 |
+| 4 | 61.580 | 62.225 | 62.655 |
+| 2 | 65.830 | 66.475 | 66.905 |
+| 1 | 69.330 | 69.975 | 70.405 |
+
+The CS ends are 0.26 um wide and at least 3.24 um apart (cells 2 and 1). The core needs 0.42 um, the pitch of the array's drain tracks that they join, and `tests/test_subdac.py` holds them to it.
+
+### Signoff
+
+`signoff run signoff/kavit_dac.toml --only drc,lvs,pex -v -j 3` on the working tree of commit ddd5c12 on 2026-12-20 passes drc, lvs (20 devices and 33 ports) and pex for the row, with 496.85 um2 of area, 177.4 fF of extracted wiring capacitance and 3994 wiring resistors, and it passes the other eight cells as well. The run took 13 s, with 12 s of drc, 8 s of lvs and 8 s of pex for all nine cells on three jobs. `signoff extract signoff/kavit_dac.toml kavit_subdac` alone took 5.4 s.
+
+The line figures below come from `build/signoff/kavit_dac/netlists/kavit_subdac.spice` of that run. The resistance is that of the extracted network of each line between its port and all drain terminals of one pair tied together, so it holds the pair's own drain wiring as well as the line. The drop is the mean voltage of a pair's drain terminals with the port held and every cell's full-scale current (w x 15.873 uA, shared evenly by its fingers) drawn from its drains, which is code 63 on N or code 0 on P. An ngspice operating point of the P network with the same currents gave the same drops.
+
+| Cell | P, resistance | P, drop | N, resistance | N, drop |
+|---|---|---|---|---|
+| 8_0 | 21.54 ohm | 3.46 mV | 21.51 ohm | 3.44 mV |
+| 8_1 | 21.34 ohm | 3.43 mV | 21.32 ohm | 3.42 mV |
+| 8_2 | 21.14 ohm | 3.38 mV | 21.12 ohm | 3.37 mV |
+| 8_3 | 20.94 ohm | 3.30 mV | 20.92 ohm | 3.29 mV |
+| 8_4 | 20.74 ohm | 3.20 mV | 20.72 ohm | 3.19 mV |
+| 8_5 | 20.54 ohm | 3.08 mV | 20.52 ohm | 3.06 mV |
+| 8_6 | 20.34 ohm | 2.93 mV | 20.32 ohm | 2.91 mV |
+| 4 | 36.59 ohm | 2.56 mV | 36.54 ohm | 2.54 mV |
+| 2 | 69.51 ohm | 2.35 mV | 69.39 ohm | 2.34 mV |
+| 1 | 94.90 ohm | 1.56 mV | 94.79 ohm | 1.55 mV |
+
+Two weight-8 pairs next to each other differ by 0.199 ohm, which is the 8.44 um of 2.0 um met3 between their taps. The rest lies inside the pairs, in the li1 drain strips and the met1 rails, and grows as the fingers get fewer. The drop lowers a cell's drain and with it its headroom at ss (115 mV at the weight-1 cell and 123 mV at a weight-8 cell in the sizing, which asks for 100 mV). The weight-1 cell loses 1.6 mV of its 15 mV to spare and cell 8_0 3.5 mV of its 23 mV.
+
+| Capacitance of the line's wiring to | P | N |
+|---|---|---|
+| the common sources | 22.36 fF | 22.46 fF |
+| VSS | 12.15 fF | 11.97 fF |
+| the other line | 12.51 fF | 12.51 fF |
+| the GP gates | 6.84 fF | 7.16 fF |
+| the GN gates | 7.40 fF | 8.03 fF |
+| total | 61.26 fF | 62.13 fF |
+
+The switch sizing took the line's capacitance as that of its devices only, the switch drains and both AMUX sources, which is 332.0 fF at ss (`ss_switch_line_ff` in `kavit/sizes.toml`). The row's wiring adds 62 fF to that, or 19 %. About 40 fF of it is the pairs' own drain wiring (the DP nets of the pairs as extracted alone, 7 x 4.69 + 2.93 + 2.07 + 1.93 fF in the same run), and about 22 fF comes from the lines, via stacks and columns of the row. At 394 fF the line's time constant at ss would be 41.2 ps instead of 34.8 ps, and the worst one of the sizing 54.5 ps instead of 48.1 ps, which is still far inside the 2 ns of settling. The AMUX and the routing of the core will add to this.
+
+`tests/test_subdac.py` reads the row back from its GDS. It checks that every port label is present once and on metal of its layer, that each CS, GP and GN port reaches its own pair's CS, GP or GN and nothing else, that P reaches every pair's DP and no DN and N the reverse, that VSS joins all ten pairs, and that no two port nets are joined through the stack from diffusion to met3. It also checks the placement order and abutment, that the placed pair cells equal the ones drawn alone, the line width against 1 mA at the kit's density, the taps and the stubs described above, the CS spacing (with ends moved just inside 0.42 um, which must fail), the schematic's pins and instances (and a copy with GN4 removed, which must fail), the symbols' pins and the registration in `kavit.layout.CELLS` and `signoff/kavit_dac.toml`.
+
+### Open points
+
+- The wiring capacitance above is not yet in the switch sizing. The 19 % it adds leaves the settling far inside its budget, but the figures of the sizing notes leave it out.
+- The pairs' DP and DN columns sit at different distances from the middle, so each line couples a little more to the GN gates than to the GP gates (7.40 against 6.84 fF on P).
+- The pair's own drain wiring reaches 95 ohm in the weight-1 cell. The pairs are signed off alone with capacitance only, so this shows only in the row's extraction.
+
+![kavit_subdac](kavit_subdac.png)
+
+The picture is generated by `python -m kavit.view build/gds/kavit_subdac.gds doc/kavit_subdac.png`, on the working tree of commit ddd5c12.
+
+## kavit_dac_core
+
+The core holds what sits inside the block's P-tap ring: the shared `kavit_unit_array`, sub-DAC A's `kavit_subdac` below it, sub-DAC B's above it, and `kavit_cascode_mirror`, all placed as instances of the cells that are signed off alone. It holds no DVDD device. The switch drivers, their strips and the N-well ring come with the block.
+
+| Port | Net | Layer and place |
+|---|---|---|
+| A8_0_GP, A8_0_GN to A1_GP, A1_GN | switch gates of sub-DAC A | met2, bottom edge |
+| B8_0_GP, B8_0_GN to B1_GP, B1_GN | switch gates of sub-DAC B | met2, top edge |
+| A_P, A_N, B_P, B_N | the sub-DACs' lines | met3, right edge |
+| IREF | reference input, on the array's REF and VBN and the mirror's VBN | met3, left edge |
+| AVDD | the mirror's pfets and N-well ring | met2, bottom edge, left |
+| VSS | every ring and rail | met1 of the core's ring |
+
+The subcircuit line of `xschem/kavit_dac_core.sch` lists the ports in this order, and the `core` bench instantiates the core in the same order. The schematic places the array, the mirror and the two rows through `kavit_unit_array.sym`, `kavit_cascode_mirror.sym` and `kavit_subdac.sym`, and ties REF and VBN of the array to IREF, so the two reference units are diode-connected and set the unit gates.
+
+### Floorplan
+
+B's row is A's row mirrored about the middle of the array's units, so the two rows, their channels and their gate tracks are mirror images and neither sub-DAC sees more wiring than the other. The axis is the middle of the units and not of the array's outline, which holds one bus more below (REF's) than above. Both rows stand 34.04 um from the array's left edge. The generator starts from the centred place and moves the rows by grid steps until no drain track of the array comes within a track pitch (0.42 um) of another net's track down to a row, which took 0.315 um.
+
+Each channel between the array and a row holds one met3 level for each net, at the bus pitch of the array (0.63 um). A net's drain track comes down from the array's edge in met2 to its level, runs along it in met3, and goes down again in met2 to its CS port, so no two nets share a layer where they cross. A's channel also carries VBN (with REF) and VBC to the mirror, and VBN's level runs on to the left edge as IREF. B's channel has the same height, so it leaves two levels free.
+
+The mirror stands below the array's left end, turned half round so that VBN and VBC face the channel. AVDD leaves its N-well ring through a via1 and runs to the bottom edge in met2. The ring around everything is drawn the same distance above the axis as below it, which the mirror's height sets, so B's side holds an empty band as high as the mirror.
+
+The array's ring is tied to the core's ring by five met1 ties on each side, the mirror's ring by one, and the rows' bottom VSS rails run out to the core's ring on the right. The array's rails are joined by its met3 straps.
+
+The outline is 144.56 x 142.52 um (20603 um2). The array takes 57 % of it.
+
+### Signoff
+
+The core is extracted with resistance (`parasitics = "rc"`), as are the array and the rows. `signoff run signoff/kavit_dac.toml --only drc,lvs,pex -v` on the working tree of commit ddd5c12 on 2026-12-20 passes drc, lvs (405 devices and 47 ports) and pex for the core, with 2015 fF and 76802 resistors of extracted wiring. `python -m kavit.check guard_ring build/gds/kavit_dac_core.gds --cell kavit_dac_core --kind ptap --net VSS` passes on the same layout (1672 contacts, 0.340 um apart at most), and `tests/test_dac_core.py` runs the same check on every test run.
+
+### Core bench
+
+The `core` bench (`benches/core.sp`) runs on the extracted core. AVDD is the corner's supply, IREF an ideal source of two unit currents, and each of the four lines is held by a voltage source at the full-scale line voltage of the sizing (`tt_switch_line_v`, `ss_switch_line_v` and `ff_switch_line_v` of `kavit/sizes.toml`: 0.870, 0.682 and 1.083 V). One `.dc` sweep of a state source drives the gates through B-sources, so each state starts from the solution of the one before. In state k (0 to 9) cell k of both sub-DACs is on P and every other cell on N, in the order 8_0 to 8_6, 4, 2, 1, and in state 10 every cell is on N. The deck writes the current of each line to `core_lines.txt`, and `python3 -m kavit.measure.core` turns it into the figures.
+
+| Figure | Meaning |
+|---|---|
+| `gain_match_pct` | A's full scale less B's, over their mean, in percent (full scale is the N line's current in state 10) |
+| `weight_error_lsb` | largest magnitude over both sub-DACs of a cell's P current less its weight times its sub-DAC's full scale over 63, in LSB of that sub-DAC |
+| `step_error_lsb` | largest magnitude over every weight-8 cell of both sub-DACs of its error less the errors of the weight-4, 2 and 1 cells |
+| `fs_a_ma`, `fs_b_ma` | full-scale currents |
+| `total_change_lsb` | largest change of P + N from the full scale over the states, which shows a switch that does not steer fully |
+| `idle_p_lsb` | P current left with every cell on N |
+
+`signoff run signoff/kavit_dac.toml -v` on the working tree of commit ddd5c12 on 2026-12-20, on the core extracted with resistance:
+
+| Figure | Row | tt | ss | ff |
+|---|---|---|---|---|
+| gain_match_pct | core_gain_match, within -0.1 to 0.1 % | -0.000245 % | -0.000547 % | -0.000270 % |
+| weight_error_lsb | core_weight_error, at most 0.1 LSB | 0.001537 LSB (B8_3) | 0.001091 LSB (A8_3) | 0.001894 LSB (B8_3) |
+| step_error_lsb | core_step_error, at most 0.05 LSB | 0.001341 LSB (B8_0) | 0.001734 LSB (A8_3) | 0.001703 LSB (B8_0) |
+| fs_a_ma | | 0.999356 mA | 0.995903 mA | 1.001157 mA |
+| fs_b_ma | | 0.999359 mA | 0.995908 mA | 1.001160 mA |
+| total_change_lsb | | 0.000148 LSB | 0.000679 LSB | 0.000113 LSB |
+| idle_p_lsb | | 0.000007 LSB | 0.000007 LSB | 0.000008 LSB |
+| IREF pin | | 0.934 V | 0.954 V | 0.916 V |
+| AVDD less IREF | | 0.866 V | 0.666 V | 1.064 V |
+| run time, three corners on three jobs | | 175 s | 123 s | 82 s |
+
+Every figure sits at least 28 times inside its row. The weight and step errors are of the size of the solver's tolerance on the line currents (about 0.001 of a weight-8 cell), so they show that the array's gradients, its VSS network and the rows' lines leave no systematic error that matters, not what it is. IREF stays 0.67 V below AVDD at ss. The full scale is 0.4 % low at ss against the sizing's 1 mA. The reference units' drains sit at VBN, 0.3 V above the cells' cascode drains at ss, so the finite output resistance of the stacks is one part of it. The parts were not taken apart, and the gain of the block is set by IREF in any case.
+
+`tests/test_measure_core.py` holds the post script to a hand calculation, to cases just inside and just past each row, to the worst pick with A or B and an early or late cell the worse, and to missing, garbled and short records, which must fail. It also runs the deck in plain ngspice on a stand-in core of ideal cells with planted errors at the three supplies and reads every planted figure back, which catches a swapped P and N, a sign error or a factor of 2. `tests/test_dac_core.py` holds the deck's instance line to the schematic's port order.
+
+### Open points
+
+- The weight-2 switch pair as drawn in the schematic (W = 6.0 um, nf = 4, L = 0.15 um) stops ngspice at some corners with "u0 at current temperature is not positive", from the model bin it falls in. The extracted netlist gives every finger as a device of 1.5 um, which runs, so the signed-off figures are not touched, but a `--schematic` run of the rows or the core aborts.
+- The solver needs a start near the bias of each corner (`.nodeset` in the deck) for the sweep's first point. Without it the run falls back to gmin stepping, which took over ten minutes.
+- The mirror sits on A's side only, so the core is not symmetric in the mirror's band, and B's side holds an empty band of the same height.
+- The ties between the core's ring and the array's ring are met1 of the ring's width. The ground of the block must reach the array's met3 spines directly.
+
+![kavit_dac_core](kavit_dac_core.png)
+
+The picture is generated by `python -m kavit.view build/gds/kavit_dac_core.gds doc/kavit_dac_core.png`, on the working tree of commit ddd5c12.
 
 ## kavit_cascode_mirror
 
