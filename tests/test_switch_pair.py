@@ -6,9 +6,11 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from kavit import pdk
+from kavit import pdk, spice
 from kavit.layout import CELLS, switch_pair
 from kavit.netlist import netlist
+from kavit.sizing import devices
+from shared import SIZES as FILE_SIZES
 from shared import labels, read_back, schematic_pins, trace_net
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -254,7 +256,28 @@ def test_netlist_takes_sizes_file(weight, tmp_path):
     assert devices["XM1"][0] == ["DP", "GP", "CS"]
     assert devices["XM2"][0] == ["DN", "GN", "CS"]
     for _, values in devices.values():
-        assert float(values["W"]) == pytest.approx(weight * sizes["switch_w_per_unit"])
+        assert float(values["W"]) == pytest.approx(sizes["switch_w_per_unit"] / 2)
         assert float(values["L"]) == pytest.approx(sizes["switch_l"])
-        assert int(float(values["nf"])) == 2 * weight
+        assert int(float(values["nf"])) == 1
+        assert int(float(values["m"])) == 2 * weight
     assert re.search(rf"^\.subckt kavit_switch_pair_w{weight} CS DP DN GP GN VSS$", text, re.M)
+
+
+# SCHEMATIC SIMULATES
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_schematics_of_every_weight_simulate(corner, tmp_path):
+    """A switch drawn as one device with nf fingers fell in a model bin whose mobility goes negative at
+    some corners for the weight-2 width, and ngspice stopped. Each pair carries its weight's current here."""
+    lines = devices.header(f"switch pairs at {corner}", corner)
+    for weight in switch_pair.WEIGHTS:
+        text = netlist(schematic(weight), tmp_path / f"w{weight}.spice").read_text()
+        lines += [line for line in text.splitlines() if not line.startswith("**")]
+        lines += [f"Vdp{weight} dp{weight} 0 1.0", f"Vdn{weight} dn{weight} 0 1.0",
+                  f"Icell{weight} cs{weight} 0 {weight * FILE_SIZES['unit_current_ua']}u",
+                  f"X{weight} cs{weight} dp{weight} dn{weight} gp gn 0 kavit_switch_pair_w{weight}"]
+    lines += ["Vgp gp 0 {vdd}", "Vgn gn 0 0", ".control", "set num_threads=1", "op",
+              *[f"let ip{weight} = -i(vdp{weight})" for weight in switch_pair.WEIGHTS],
+              *[f"print ip{weight}" for weight in switch_pair.WEIGHTS], ".endc", ".end"]
+    figures = spice.run("\n".join(lines) + "\n", tmp_path / "run", expect=[f"ip{w}" for w in switch_pair.WEIGHTS])
+    for weight in switch_pair.WEIGHTS:
+        assert figures[f"ip{weight}"] == pytest.approx(weight * FILE_SIZES["unit_current_ua"] * 1e-6, rel=1e-3)

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {W and L come from kavit/sizes.toml (proc kavit_size in xschem/xschemrc)} -260 -260 0 0 0.3 0.3 {}
-T {each switch is two halves of 4 fingers on a diagonal of the quad} -260 -220 0 0 0.3 0.3 {}
+T {each switch is two halves of 4 fingers on a diagonal of the quad, every finger one device of half a unit's width (mult), as the layout extracts} -260 -220 0 0 0.3 0.3 {}
 N 20 -130 20 -30 {lab=DP}
 N 20 30 20 130 {lab=CS}
 N -80 0 -20 0 {lab=GP}
@@ -14,18 +14,18 @@ N 320 30 320 130 {lab=CS}
 N 220 0 280 0 {lab=GN}
 N 140 180 200 180 {lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
-W="tcleval([expr \{4 * [kavit_size switch_w_per_unit]\}])"
+W="tcleval([expr \{[kavit_size switch_w_per_unit] / 2\}])"
 L="tcleval([kavit_size switch_l])"
-nf=8
-mult=1
+nf=1
+mult=8
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2
-W="tcleval([expr \{4 * [kavit_size switch_w_per_unit]\}])"
+W="tcleval([expr \{[kavit_size switch_w_per_unit] / 2\}])"
 L="tcleval([kavit_size switch_l])"
-nf=8
-mult=1
+nf=1
+mult=8
 model=nfet_01v8
 spiceprefix=X
 }

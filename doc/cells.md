@@ -70,7 +70,7 @@ The labels sit on the middle rails. Only the VSS rails run to the side edges. Th
 | 4 | 8 | 5.00 x 6.99 um, 34.95 um2 | 9.64 fF |
 | 8 | 16 | 8.44 x 6.99 um, 59.00 um2 | 15.86 fF |
 
-Weights 1 and 2 have the same width because the met2 columns, not the fingers, set it. The drc, lvs and pex checks pass for all four cells in the run named under the first table. Magic finds the 4w fingers of each cell, and lvs matches them to the two devices of the schematic with W = w x `switch_w_per_unit` and nf = 2w.
+Weights 1 and 2 have the same width because the met2 columns, not the fingers, set it. The drc, lvs and pex checks pass for all four cells in the run named under the first table. Magic finds the 4w fingers of each cell as devices of their own, and the schematic draws each switch the same way, as one device of `switch_w_per_unit` / 2 with mult = 2w. It first drew each switch as one device of w x `switch_w_per_unit` with nf = 2w, which lvs matched as well, but ngspice evaluates such a device at its finger's width in the bin of its whole width, and for the weight-2 pair (6.0 um, nf = 4) the bin's mobility went negative and stopped every run of that schematic. `test_schematics_of_every_weight_simulate` in `tests/test_switch_pair.py` runs all four schematics at tt, ss and ff and failed at all three on the old weight-2 schematic.
 
 The couplings of the drains below were taken from the extracted netlists of `signoff run signoff/kavit_dac.toml -v` on commit f05f202 on 2026-12-19, with the earlier 1.0 um a unit, in fF. They were not taken again at 3.0 um.
 
@@ -403,7 +403,7 @@ Each channel between the array and a row holds one met3 level for each net, at t
 
 The mirror stands below the array's left end, turned half round so that VBN and VBC face the channel. AVDD leaves its N-well ring through a via1 and runs to the bottom edge in met2. The ring around everything is drawn the same distance above the axis as below it, which the mirror's height sets, so B's side holds an empty band as high as the mirror.
 
-The array's ring is tied to the core's ring by five met1 ties on each side, the mirror's ring by one, and the rows' bottom VSS rails run out to the core's ring on the right. The array's rails are joined by its met3 straps.
+The array's ring is tied to the core's ring by five met1 ties on each side, the mirror's ring by one, and the rows' bottom VSS rails run out to the core's ring on the right. The array's rails are joined by its met3 straps. The two reference units stand in the middle of the array on the same rails as the units they mirror, so VBN is set against the array's own VSS, with its rise under load (see VSS under load in the array's section). The mirror's copy device, which only sets VBC, stands on the mirror's own ring.
 
 The outline is 144.56 x 142.52 um (20603 um2). The array takes 57 % of it.
 
@@ -439,13 +439,14 @@ The `core` bench (`benches/core.sp`) runs on the extracted core. AVDD is the cor
 | AVDD less IREF | | 0.866 V | 0.666 V | 1.064 V |
 | run time, three corners on three jobs | | 175 s | 123 s | 82 s |
 
+The same bench on the core's schematic netlist (`signoff sim signoff/kavit_dac.toml core --schematic --corner tt`, on the working tree of commit ad0628d with the switch pairs' schematics drawn finger by finger, on 2026-12-20, 3.5 s) gives a full scale of 0.99954 mA for both sub-DACs, IREF at 0.903 V, a weight error of 0.000007 LSB and a step error of 0.000014 LSB. The extracted core's IREF sits 31 mV higher, the rise of the array's VSS under load, and its errors of about 0.0015 LSB are what the layout adds.
+
 Every figure sits at least 28 times inside its row. The weight and step errors are of the size of the solver's tolerance on the line currents (about 0.001 of a weight-8 cell), so they show that the array's gradients, its VSS network and the rows' lines leave no systematic error that matters, not what it is. IREF stays 0.67 V below AVDD at ss. The full scale is 0.4 % low at ss against the sizing's 1 mA. The reference units' drains sit at VBN, 0.3 V above the cells' cascode drains at ss, so the finite output resistance of the stacks is one part of it. The parts were not taken apart, and the gain of the block is set by IREF in any case.
 
 `tests/test_measure_core.py` holds the post script to a hand calculation, to cases just inside and just past each row, to the worst pick with A or B and an early or late cell the worse, and to missing, garbled and short records, which must fail. It also runs the deck in plain ngspice on a stand-in core of ideal cells with planted errors at the three supplies and reads every planted figure back, which catches a swapped P and N, a sign error or a factor of 2. `tests/test_dac_core.py` holds the deck's instance line to the schematic's port order.
 
 ### Open points
 
-- The weight-2 switch pair as drawn in the schematic (W = 6.0 um, nf = 4, L = 0.15 um) stops ngspice at some corners with "u0 at current temperature is not positive", from the model bin it falls in. The extracted netlist gives every finger as a device of 1.5 um, which runs, so the signed-off figures are not touched, but a `--schematic` run of the rows or the core aborts.
 - The solver needs a start near the bias of each corner (`.nodeset` in the deck) for the sweep's first point. Without it the run falls back to gmin stepping, which took over ten minutes.
 - The mirror sits on A's side only, so the core is not symmetric in the mirror's band, and B's side holds an empty band of the same height.
 - The ties between the core's ring and the array's ring are met1 of the ring's width. The ground of the block must reach the array's met3 spines directly.
