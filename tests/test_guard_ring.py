@@ -453,20 +453,13 @@ def test_other_dvdd_cell_names(tmp_path):
     assert result.ok, result.failed
 
 
-def test_device_outside_the_ring_fails(tmp_path):
+@pytest.mark.parametrize("layer, word", [(pdk.DIFF, "diffusion"), (pdk.POLY, "poly")])
+def test_device_outside_the_ring_fails_and_names_its_layer(tmp_path, layer, word):
     def edit(shapes, ring):
-        shapes.add(pdk.DIFF, ring.outer.right + 1000, 0, ring.outer.right + 2000, 1000)
+        shapes.add(layer, ring.outer.right + 1000, 0, ring.outer.right + 2000, 1000)
     draw(tmp_path / "ring.gds", "ptap", edit=edit)
     found = failures(run(tmp_path / "ring.gds", "ptap"), "content:")
-    assert len(found) == 1 and found[0].startswith("content: a diffusion shape at "), found
-
-
-def test_poly_outside_the_ring_is_named_as_poly(tmp_path):
-    def edit(shapes, ring):
-        shapes.add(pdk.POLY, ring.outer.right + 1000, 0, ring.outer.right + 2000, 1000)
-    draw(tmp_path / "ring.gds", "ptap", edit=edit)
-    found = failures(run(tmp_path / "ring.gds", "ptap"), "content:")
-    assert len(found) == 1 and found[0].startswith("content: a poly shape at "), found
+    assert len(found) == 1 and found[0].startswith(f"content: a {word} shape at "), found
 
 
 @pytest.mark.parametrize("point, expected", [

@@ -1,18 +1,14 @@
-import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from kavit.measure import RecordError, report
+
 RECORD = "clock_phases.txt"
 COLUMNS = ("v(ck)", "v(pha)", "v(phb)")
 PERIOD = 8e-9          # s, CK at 125 MHz
 SKIP = 1               # CK periods left out at the start, while the buffer leaves its operating point
-
-
-class RecordError(ValueError):
-    pass
 
 
 def read_record(path):
@@ -108,31 +104,13 @@ def measure(time, ck, pha, phb, period=PERIOD, skip=SKIP):
     return figures, worst
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) > 1:
-        print("usage: python3 -m kavit.measure.clock [RECORD]", file=sys.stderr)
-        return 2
-    if argv:
-        path = Path(argv[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / RECORD
-    else:
-        print("clock: FAIL, no record given and SIGNOFF_DIR is not set")
-        return 2
+def compute(path):
+    figures, worst = measure(*read_record(path))
+    return figures, [f"worst duty error in whole period {worst + 1} after the warm-up"]
 
-    try:
-        figures, worst = measure(*read_record(path))
-    except RecordError as error:
-        print(f"clock: FAIL, {error}")
-        return 1
-    if not all(math.isfinite(value) for value in figures.values()):
-        print("clock: FAIL, a figure is not finite")
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {round(value, 6) + 0.0:.6f}")
-    print(f"worst duty error in whole period {worst + 1} after the warm-up")
-    return 0
+
+def main(argv=None):
+    return report(argv, "clock", RECORD, compute)
 
 
 if __name__ == "__main__":

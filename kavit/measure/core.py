@@ -1,7 +1,8 @@
 import math
-import os
 import sys
 from pathlib import Path
+
+from kavit.measure import RecordError, report
 
 RECORD = "core_lines.txt"
 COLUMNS = ("sink_a_p", "sink_a_n", "sink_b_p", "sink_b_n")  # sunk current in A, after the state
@@ -12,10 +13,6 @@ UNITS = sum(WEIGHTS)
 STATES = len(CELLS) + 1  # one cell on P each, then every cell on N
 BINARY = tuple(index for index, weight in enumerate(WEIGHTS) if weight < 8)
 UNARY = tuple(index for index, weight in enumerate(WEIGHTS) if weight == 8)
-
-
-class RecordError(ValueError):
-    pass
 
 
 def read_record(path):
@@ -105,29 +102,13 @@ def measure(record):
     return figures, {"weight": weight, "step": step}
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) > 1:
-        print("usage: python3 -m kavit.measure.core [RECORD]", file=sys.stderr)
-        return 2
-    if argv:
-        path = Path(argv[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / RECORD
-    else:
-        print("core: FAIL, no record given and SIGNOFF_DIR is not set")
-        return 2
+def compute(path):
+    figures, worst = measure(read_record(path))
+    return figures, [f"worst {name} error in {cell}, {value:+.6f} LSB" for name, (cell, value) in worst.items()]
 
-    try:
-        figures, worst = measure(read_record(path))
-    except RecordError as error:
-        print(f"core: FAIL, {error}")
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {round(value, 6) + 0.0:.6f}")
-    for name, (cell, value) in worst.items():
-        print(f"worst {name} error in {cell}, {value:+.6f} LSB")
-    return 0
+
+def main(argv=None):
+    return report(argv, "core", RECORD, compute)
 
 
 if __name__ == "__main__":
