@@ -1,7 +1,7 @@
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 BUILD := build
-CELLS := kavit_unit_source kavit_switch_pair_w1 kavit_switch_pair_w2 kavit_switch_pair_w4 kavit_switch_pair_w8 kavit_switch_driver kavit_unit_array kavit_cascode_mirror kavit_subdac kavit_dac_core kavit_amux
+CELLS := kavit_unit_source kavit_switch_pair_w1 kavit_switch_pair_w2 kavit_switch_pair_w4 kavit_switch_pair_w8 kavit_switch_driver kavit_unit_array kavit_cascode_mirror kavit_subdac kavit_dac_core kavit_amux kavit_load kavit_clock_buffer
 SIZES := kavit/sizes.toml
 XSCHEMRC := xschem/xschemrc
 

@@ -11,7 +11,7 @@ import pytest
 from kavit import pdk, spice
 from kavit.layout import cascode_mirror
 from kavit.netlist import netlist
-from kavit.sizing import driver, mirror, unit
+from kavit.sizing import clock, driver, load, mirror, unit
 from kavit.sizing.__main__ import write_sizes
 from kavit.sizing.unit import SizingError
 from shared import read_back, schematic_pins, under
@@ -212,8 +212,24 @@ def test_sizes_file_is_what_the_sizing_writes(tmp_path):
     assert SIZES["amux_w"] == unit.AMUX_WIDTH and SIZES["ref_units"] == unit.REF_UNITS
     bias = mirror.size(mirror.read_inputs(SIZES_FILE), tmp_path / "work", log=lambda *_: None)
     sizes, model, pair = unit_and_switch_from_file()
-    write_sizes(tmp_path / "sizes.toml", sizes, model, pair, unit.AMUX_WIDTH, bias)
+    buffer, loads = clock_and_loads_from_file(len(mirror.figure_lines(bias)))
+    write_sizes(tmp_path / "sizes.toml", sizes, model, pair, unit.AMUX_WIDTH, bias, buffer, loads)
     assert (tmp_path / "sizes.toml").read_text() == SIZES_FILE.read_text()
+
+
+def clock_and_loads_from_file(mirror_figures):
+    """The clock buffer and load results as the sizes file holds them: their sizes by key, and their
+    figures as the lines that follow the mirror's in the figures part of the file, in the file's order."""
+    names = list(SIZES)
+    after_mirror = names[names.index("iref_ua") + mirror_figures:]
+    clock_names = [name for name in after_mirror if name.startswith("clk_")]
+    load_names = after_mirror[len(clock_names):]
+    assert after_mirror[:len(clock_names)] == clock_names, "the clock figures do not follow the mirror's"
+    assert load_names and not any(name.startswith("clk_") for name in load_names)
+    buffer = clock.ClockSizes({key: SIZES[key] for key in clock.KEYS}, {name: SIZES[name] for name in clock_names})
+    loads = load.Load({key: SIZES[key] for key in ("load_w", "load_l", "load_bodies")},
+                      {name: SIZES[name] for name in load_names})
+    return buffer, loads
 
 
 # SCHEMATIC

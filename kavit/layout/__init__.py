@@ -1,5 +1,6 @@
-from kavit.layout import amux, cascode_mirror, dac_core, subdac, switch_driver, switch_pair, unit_array, unit_source
+from kavit.layout import amux, cascode_mirror, clock_buffer, dac_core, load, subdac, switch_driver, switch_pair, unit_array, unit_source
 
 CELLS = {unit_source.NAME: unit_source, **switch_pair.CELLS, switch_driver.NAME: switch_driver, unit_array.NAME: unit_array,
          cascode_mirror.NAME: cascode_mirror, subdac.NAME: subdac,
-         dac_core.NAME: dac_core, amux.NAME: amux}
+         dac_core.NAME: dac_core, amux.NAME: amux, load.NAME: load,
+         clock_buffer.NAME: clock_buffer}

@@ -194,3 +194,61 @@ AVDD carries both sub-DACs' full scale (1 mA through the output loads and 1 mA t
 The sizing stops if the total at tt exceeds 3 mA, a quarter below the 4 mA of the specification. The estimate is only as good as the DVDD placeholder, which must be replaced by the characterised figure of the drivers and the clock buffer.
 
 These figures come from `.venv/bin/python -m kavit.sizing.mirror`, which runs the mirror step alone on the figures of `kavit/sizes.toml`, on commit e0e5825 on 2026-12-20 (six ngspice runs, about 50 s on two cores). `python -m kavit.sizing` calls the same step after the switch sizing and writes its lines into the sizes file, and its run on commit 95af8f9 (named at the top of these notes) gave the same lines. `test_sizes_file_is_what_the_sizing_writes` runs the mirror step on the file's figures and writes the whole file again with `write_sizes`, which must give the committed file exactly.
+
+## Clock buffer
+
+The clock buffer makes the AMUX phases PHA (following CK) and PHB from CK on DVDD. CK feeds a pass gate (T, true side) and an inverter (C, complement side). Each side then runs through two inverters of the same size into a cross-coupled NAND2 pair, PHA = NAND(DB, PHB) and PHB = NAND(DA, PHA), as in the switch driver. A falling phase waits until the other phase has risen, so the crossing sits high. Each crossing is started by the falling input of one NAND, DB after CK rises and DA after CK falls. The C side's fall comes from the inverter's nfet and the T side's fall from the pass gate, so matching the split inverter against the pass gate matches the two CK-to-crossing delays, and with them A's and B's windows. The two NAND halves and the two inverter chains are identical, so the latch adds no skew of its own.
+
+### Gate bound
+
+The crossing must leave one AMUX switch able to carry the whole 1 mA. We take the bound as the switch sizing took its own. A weight-8 switch with its gate at DVDD holds its source at the two Vdsat of unit and cascode, and one AMUX switch (40 / 0.15 um) carries the full scale from the 200 ohm load into that line, its gate servoed until the weight-8 switch carries its eight units. The line then sits at 0.549 V at ss and the AMUX gate at 1.465 V. With the AMUX gate on DVDD and 1 mA the line sits at 0.682 V at ss, which is the line voltage the AMUX gates are loaded at. Note that a bound taken with the source at that line voltage would be DVDD itself, since that line voltage is defined with the gate on DVDD. The choice keeps the crossing 50 mV above the bound at ss (`clk_crossing_margin_v`).
+
+### Bench and choice
+
+Each candidate is simulated as a netlist of its fingers on the kit's models at tt, ss and ff, one ngspice thread a run in its own folder. CK has 50 ps edges, 50 % duty at half DVDD and a period of 8 ns. Each phase drives four AMUX nfets of ten 4.0 / 0.15 um fingers each, sources and drains at the line voltage of the corner, and 30 fF of wiring. Three periods are run and the last two measured. A's window is the time from the crossing after CK rises to the crossing after CK falls, B's window the rest of the period, and the window difference is A's less B's over 2 T.
+
+The search runs in two steps. Five latches (driver and NAND fingers) are run at ss with the split at its start value, and the one of least DVDD current that keeps the crossing margin is kept. Fifteen splits (inverter and pass-gate fingers) are then run at every corner, and the one of least worst-corner window difference is chosen. The step fails if no candidate meets 0.05 %. Every nfet is a 1.0 / 0.15 um finger and every pfet a 2.0 / 0.15 um finger.
+
+| Stage | nfet fingers | pfet fingers | Keys |
+|---|---|---|---|
+| split inverter (C) | 2 | 2 | `clk_split_n_m`, `clk_split_p_m` |
+| pass gate (T) | 1 | 1 | `clk_pass_n_m`, `clk_pass_p_m` |
+| first inverter, each side | 1 | 1 | `clk_pre_n_m`, `clk_pre_p_m` |
+| second inverter, each side | 3 | 3 | `clk_drv_n_m`, `clk_drv_p_m` |
+| each NAND device | 4 | 16 | `clk_nand_n_m`, `clk_nand_p_m` |
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| line voltage, AMUX gate on DVDD | 0.870 V | 0.682 V | 1.083 V |
+| AMUX gate bound | 1.312 V | 1.465 V | 1.156 V |
+| crossing, least of both edges | 1.707 V | 1.552 V | 1.853 V |
+| window difference (limit 0.1 %) | -0.0014 % | -0.0092 % | +0.0115 % |
+| A's window less B's | -0.23 ps | -1.48 ps | +1.85 ps |
+| CK to crossing, CK rising | 271.3 ps | 377.8 ps | 205.3 ps |
+| CK to crossing, CK falling | 271.2 ps | 377.1 ps | 206.2 ps |
+| DVDD current | 152 uA | 138 uA | 164 uA |
+
+The split search shows how strongly the window depends on the split. One more pass-gate nfet finger moves it by about -0.06 % at tt and -0.09 % at ss, one more split nfet finger by about +0.1 %. The crossing hardly moves with the split (within 2 mV at ss). The chosen split stays within 0.012 % at every corner.
+
+These figures come from `.venv/bin/python -m kavit.sizing.clock --sizes kavit/sizes.toml --work /tmp/clk/sizing --jobs 3` on the working tree of commit 9db8ffc on 2026-12-20 (3 operating-point runs and 50 transient runs, about 7 minutes on three cores). `python -m kavit.sizing` calls the same step after the mirror and writes its `clk_` lines into the sizes file. `tests/test_clock_buffer.py` checks the window arithmetic against waveforms worked out in closed form, the gate bound against an operating point of the AMUX switch at the bound, and the sizes file's crossing and window figures against a run of the xschem netlist. That last test fails: the xschem netlist carries no diffusion areas, and its run (`python -m kavit.sizing.clock --check`) crosses 1.710, 1.555 and 1.858 V with window differences of +0.0102, +0.0062 and +0.0237 % at tt, ss and ff, 2 to 5 mV and 0.012 to 0.016 % away from the figures above.
+
+## Loads
+
+Each of the four loads (OUTP, OUTN, DUMPP and DUMPN to AVDD) is 200 ohm of `sky130_fd_pr__res_high_po` and carries at most the 1 mA full scale. The kit makes this resistor in five widths only (0.35, 0.69, 1.41, 2.85 and 5.73 um). The kit on this machine states no current rating for it or for its slot contacts, which span the body's width. We hold body and contacts to 100 uA per um of width and never pass 500 uA/um, the figures the SkyWater PDK's device documentation is known for. That documentation is not on this machine and was not read here, so the figures stay an assumption until the kit confirms them. One 5.73 um body would carry 174.5 uA/um, so each load is two 5.73 um bodies in parallel, 87.3 uA/um each. The widest width needs the fewest bodies and gives the most area to match. The eight slot contacts at each head carry 62.5 uA each.
+
+The length comes from ngspice on the kit's subcircuit, which holds the head and contact resistance (345.83 ohm um over the effective width plus 0.156 um) beside the body (325 ohm/sq over a length 0.247 um longer than drawn). A coarse sweep of 1 to 20 um in 0.1 um steps and a fine sweep on the 0.005 um grid around the best coarse length, both at tt, pick the length closest to 200 ohm. The step fails if that length misses by more than 0.1 %. `tests/test_load.py` holds the simulated load against a hand calculation from the same subcircuit.
+
+`.venv/bin/python -m kavit.sizing.load --work /tmp/kload_sizing2 --jobs 2` on the working tree of commit 9db8ffc, on 2026-12-20 (40 s wall), gave:
+
+| Figure | Key | Value |
+|---|---|---|
+| width, length | `load_w`, `load_l` | 5.73 / 5.775 um |
+| bodies in parallel | `load_bodies` | 2 |
+| one body at tt | `load_body_ohm` | 399.865 ohm |
+| load at tt | `tt_load_ohm` | 199.933 ohm (-0.034 %) |
+| load at ss (85 C) | `ss_load_ohm` | 205.261 ohm |
+| load at ff (-40 C) | `ff_load_ohm` | 195.443 ohm |
+| current density | `load_density_ua_um` | 87.26 uA/um |
+| current a slot contact | `load_slot_ua` | 62.5 uA |
+
+The corners differ only by temperature, because the kit's tt, ss and ff model sections all take the nominal resistor parameters. The hand calculation gives 58.767 ohm of head and 341.098 ohm of body at 27 C, 399.865 ohm a body.
