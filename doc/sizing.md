@@ -230,7 +230,7 @@ The search runs in two steps. Five latches (driver and NAND fingers) are run at 
 
 The split search shows how strongly the window depends on the split. One more pass-gate nfet finger moves it by about -0.06 % at tt and -0.09 % at ss, one more split nfet finger by about +0.1 %. The crossing hardly moves with the split (within 2 mV at ss). The chosen split stays within 0.012 % at every corner.
 
-These figures come from `.venv/bin/python -m kavit.sizing.clock --sizes kavit/sizes.toml --work /tmp/clk/sizing --jobs 3` on the working tree of commit 9db8ffc on 2026-12-20 (3 operating-point runs and 50 transient runs, about 7 minutes on three cores). `python -m kavit.sizing` calls the same step after the mirror and writes its `clk_` lines into the sizes file. `tests/test_clock_buffer.py` checks the window arithmetic against waveforms worked out in closed form, the gate bound against an operating point of the AMUX switch at the bound, and the sizes file's crossing and window figures against a run of the xschem netlist. That last test fails: the xschem netlist carries no diffusion areas, and its run (`python -m kavit.sizing.clock --check`) crosses 1.710, 1.555 and 1.858 V with window differences of +0.0102, +0.0062 and +0.0237 % at tt, ss and ff, 2 to 5 mV and 0.012 to 0.016 % away from the figures above.
+These figures come from `.venv/bin/python -m kavit.sizing.clock --sizes kavit/sizes.toml --work /tmp/clk/sizing --jobs 3` on the working tree of commit 9db8ffc on 2026-12-20 (3 operating-point runs and 50 transient runs, about 7 minutes on three cores). `python -m kavit.sizing` calls the same step after the mirror and writes its `clk_` lines into the sizes file. Its full run, `.venv/bin/python -m kavit.sizing --out /tmp/sz/sizes_new.toml --work /tmp/sz/work --jobs 6` on the tree of commit 20a80d4 less its sizes file, on 2026-12-20, chose the same devices and gave the same figures, and its output is the committed `kavit/sizes.toml`. The unit, switch and mirror lines did not change. `tests/test_clock_buffer.py` checks the window arithmetic against waveforms worked out in closed form, the gate bound against an operating point of the AMUX switch at the bound, and the sizes file's crossing and window figures against a run of the xschem netlist. That last test fails and is listed as `kavit:miss:clock_schematic_figures` in `signoff/pending`. The xschem netlist carries no diffusion areas, and its run (`python -m kavit.sizing.clock --check`) crosses 1.710, 1.555 and 1.858 V with window differences of +0.0102, +0.0062 and +0.0237 % at tt, ss and ff, 2 to 5 mV and 0.012 to 0.016 % away from the figures above.
 
 ## Loads
 
@@ -250,5 +250,7 @@ The length comes from ngspice on the kit's subcircuit, which holds the head and 
 | load at ff (-40 C) | `ff_load_ohm` | 195.443 ohm |
 | current density | `load_density_ua_um` | 87.26 uA/um |
 | current a slot contact | `load_slot_ua` | 62.5 uA |
+
+The full sizing run named under Clock buffer chose the same load and wrote these figures into `kavit/sizes.toml`.
 
 The corners differ only by temperature, because the kit's tt, ss and ff model sections all take the nominal resistor parameters. The hand calculation gives 58.767 ohm of head and 341.098 ohm of body at 27 C, 399.865 ohm a body.
