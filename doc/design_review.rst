@@ -120,7 +120,7 @@ Severity is taken from the failing case alone:
      - medium
      - ``kavit_load`` is extracted with capacitance only when signed off alone. Its resistance is held to 200 ohm by a test of ours, and its wiring resistance is taken in the block's extraction.
      - The pex item of ``kavit_load`` with capacitance only in ``signoff run signoff/kavit_dac.toml``, and ``test_drawn_resistance_is_200_ohm_at_tt`` in ``tests/test_load.py``, which holds each load of the extracted netlist within 1 % of 200 ohm at tt and the four within 0.2 % of each other.
-     - partly covered: the load passes pex with capacitance only and its test (commit 20a80d4). Its wiring resistance, about 0.2 ohm a load by hand, is in no extraction yet, because the block is extracted with capacitance only (``kavit:extraction:block_rc``)
+     - partly covered: the load passes pex with capacitance only and its test (commit 20a80d4). Its wiring resistance, about 0.2 ohm a load from the drawn squares of met1, is in no extraction yet, because the block is extracted with capacitance only (``kavit:extraction:block_rc``)
    * - R3-5
      - Seven central binary units 2.8 % low give weight errors of -0.100, -0.050, -0.025 and +0.025 LSB, which a 0.1 LSB weight-error row passes, while the binary-to-unary step carries 0.20 LSB of systematic DNL and mismatch_dnl fails only once the core is closed.
      - high

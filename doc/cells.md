@@ -673,7 +673,7 @@ Two rows of ours hold the bench at tt, ss and ff. `clock_duty_error` holds the d
 
 Both rows are met at every corner. Against the sizing's own run (the buffer's netlist with 30 fF of phase wiring, the AMUX gates at a fixed line voltage, see Clock buffer in `doc/sizing.md`), the extracted cells add 16 ps (tt) to 25 ps (ss) of delay, since each phase now carries the buffer's 15.5 fF and the AMUX's 23.2 fF of extracted wiring. The crossing agrees within 0.5 mV at ss and sits 11 mV (tt) and 27 mV (ff) lower. A's window is longer than B's by 1.6 to 2.4 ps, against -1.5 to +1.8 ps in the sizing, which keeps every corner within the 0.05 % that the sizing aims at. We have not yet traced the shift to one cause. The extracted PHB couples more to CK than PHA does (0.21 against 0.12 fF), which is one candidate.
 
-The post script is tested against waveforms worked out by hand (`tests/test_measure_clock.py`). A test also runs the bench deck itself in ngspice with stand-in cells whose phases follow CK and an offset copy of its complement, where the crossing and the duty error have closed forms: the offset of 0.36 V must read -0.125 % and a crossing of 1.08 V, and no offset must read 0 %. A window taken from the wrong pair of crossings would read with the other sign and fail that test.
+The post script is tested against planted waveforms whose crossings and windows have closed forms (`tests/test_measure_clock.py`). A test also runs the bench deck itself in ngspice with stand-in cells whose phases follow CK and an offset copy of its complement, where the crossing and the duty error have closed forms: the offset of 0.36 V must read -0.125 % and a crossing of 1.08 V, and no offset must read 0 %. A window taken from the wrong pair of crossings would read with the other sign and fail that test.
 
 ## kavit_cascode_mirror
 
