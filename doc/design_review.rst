@@ -95,14 +95,14 @@ Severity is taken from the failing case alone:
      - A switch pair drawn with its drivers puts DVDD devices beside the steering switches, on the analog side of the N-well ring. DRC, LVS and extraction pass, and a ring check that tests closure only passes.
      - high
      - switch_pair is the steering quad alone, and switch_driver is a primitive of its own in the DVDD strip. The guard-ring check also fails on a DVDD device on the analog side of the ring.
-     - So far, the drc, lvs and pex items of ``kavit_switch_pair_w1`` to ``_w8`` and ``kavit_switch_driver`` in ``signoff run signoff/kavit_dac.toml``: LVS matches each switch pair to a schematic of its two nfets alone, and the driver, with its pfets on DVDD, is a cell of its own. ``tests/test_guard_ring.py`` places a switch driver inside an N-well ring and the ring check fails. The block's own N-well ring around the DVDD strip comes with the block.
-     - partly covered: cells split and ring check tested, the block's ring is not built yet (``kavit:cell:amux`` and the block's specification rows)
+     - So far, the drc, lvs and pex items of ``kavit_switch_pair_w1`` to ``_w8`` and ``kavit_switch_driver`` in ``signoff run signoff/kavit_dac.toml``: LVS matches each switch pair to a schematic of its two nfets alone, and the driver, with its pfets on DVDD, is a cell of its own. ``tests/test_guard_ring.py`` places a switch driver inside an N-well ring and the ring check fails. On the block, ``tests/test_dac.py`` runs the N-well ring check (kind nwell, net AVDD, the strips, their drivers and the clock buffer named as DVDD cells), which passes with all 23 of them outside the ring, and the ``nwell_ring_gap`` fault in ``signoff run signoff/kavit_dac.toml`` removes 2 um of that ring and is caught.
+     - covered
    * - R3-1
      - Driver strips drawn inside N-well rings of their own put DVDD cells inside an N-well ring, so every clean block fails the ring check. The only pass left is to name another cell as DVDD, which switches the R2-4 guard off.
      - high
      - The N-well ring surrounds the analog part inside its P-tap ring, and the driver strips and the clock buffer sit outside it. The core holds no DVDD device.
-     - ``tests/test_dac_core.py``: ``test_the_core_holds_no_dvdd_cell`` and ``test_core_ring_passes_the_ring_check`` (the core's P-tap ring, kind ptap, net VSS). The block's N-well ring and its fault come with the block.
-     - partly covered: the block is not built yet (its specification rows in ``signoff/pending``)
+     - ``tests/test_dac_core.py``: ``test_the_core_holds_no_dvdd_cell`` and ``test_core_ring_passes_the_ring_check`` (the core's P-tap ring, kind ptap, net VSS). ``tests/test_dac.py`` runs both ring checks of the block, the N-well ring (kind nwell, net AVDD, with the strips and the clock buffer outside it as DVDD cells) and the P-tap ring (kind ptap, net VSS), and both pass. The ``nwell_ring_gap`` fault in ``signoff run signoff/kavit_dac.toml`` is caught.
+     - covered
    * - R3-2
      - The CI budget rested on 450 extracted devices where the block has about 1,300, so a tone run takes about 150 s and the transient rows alone about 88 minutes of CI on two cores.
      - medium

@@ -646,3 +646,18 @@ def test_patched_generator_fails_around_cells_with_taps(tmp_path, patched):
     ring = array_with_ring(tmp_path / "array.gds", patched)
     result = run(tmp_path / "array.gds", "ptap", cell="array_test")
     assert f"open, widest gap {ring.tap_inner.height() / 1000:.3f} um" in result.failed[0]
+
+
+# COMMAND LINE WORDS
+@pytest.mark.parametrize("words, expected", [
+    (["a.gds", "--around", "-1,-2,3,4"], ["a.gds", "--around=-1,-2,3,4"]),
+    (["--around", "1,2,3,4", "--net", "VSS"], ["--around=1,2,3,4", "--net", "VSS"]),
+    (["--net", "VSS", "--around=-1,-2,3,4"], ["--net", "VSS", "--around=-1,-2,3,4"]),
+])
+def test_box_joined_to_its_option(words, expected):
+    assert checker.joined(words) == expected
+
+
+def test_option_without_its_box_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        checker.main([str(tmp_path / "none.gds"), "--cell", "x", "--kind", "ptap", "--net", "VSS", "--around"])

@@ -493,6 +493,16 @@ def box(text):
     return values
 
 
+def joined(words):
+    """--around BOX as --around=BOX, because argparse reads a box that starts with a minus sign as an option."""
+    words, index = list(words), 0
+    while index < len(words) - 1:
+        if words[index] == "--around":
+            words[index:index + 2] = [f"--around={words[index + 1]}"]
+        index += 1
+    return words
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kavit.check guard_ring",
                                      description="Checks a guard ring in a GDS cell; exit 0 only on a pass.")
@@ -502,7 +512,7 @@ def main(argv=None):
     parser.add_argument("--net", required=True)
     parser.add_argument("--around", type=box, help="region the ring must enclose, X0,Y0,X1,Y1 in um")
     parser.add_argument("--dvdd-cells", help="cells that must lie outside an N-well ring, comma separated")
-    arguments = parser.parse_args(argv)
+    arguments = parser.parse_args(joined(sys.argv[1:] if argv is None else argv))
 
     if arguments.dvdd_cells is not None and arguments.kind != "nwell":
         parser.error("--dvdd-cells applies to an nwell ring only")
