@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 # Bench post scripts call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build test signoff unit clean
+.PHONY: all build test signoff unit clean tone-timing
 
 all: build signoff
 
@@ -60,6 +60,23 @@ signoff: build
 test: unit
 	signoff run signoff/kavit_dac.toml; status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+# TONE RUN BY HAND
+# The tone timing deck at tt outside signoff: the kit's models, the block's netlist and the
+# deck below its title line. TONE_NETLIST may name other netlist files, such as a stand-in.
+# The start-up file holds the settings that signoff gives ngspice. Without ng_nomodcheck and
+# the hsa behaviour, reading the kit's models for the block took over a minute longer
+TONE_NETLIST ?= $(BUILD)/extracted/kavit_dac.spice
+TONE_MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+
+$(BUILD)/tone/tone_timing.sp: benches/tone_timing.sp $(TONE_NETLIST)
+	mkdir -p $(@D)
+	printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > $(@D)/.spiceinit
+	{ head -n 1 $<; echo ".lib $(TONE_MODELS) tt"; echo ".temp 27"; echo ".param vdd=1.8"; \
+	  for file in $(TONE_NETLIST); do echo ".include $(abspath $$file)"; done; tail -n +2 $<; } > $@
+
+tone-timing: $(BUILD)/tone/tone_timing.sp
+	cd $(BUILD)/tone && ngspice -b tone_timing.sp
 
 clean:
 	rm -rf $(BUILD)

@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -7,6 +8,7 @@ import pytest
 
 from kavit import spice
 from kavit.measure import clock
+from kavit.netlist import netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -185,3 +187,21 @@ def test_the_bench_reads_a_planted_stand_in(offset, tmp_path):
     figures, _ = clock.measure(*clock.read_record(tmp_path / clock.RECORD))
     assert figures["duty_error_pct"] == pytest.approx(-50e-12 * offset / VDD / PERIOD * 100, abs=2e-4)
     assert figures["phase_cross_v"] == pytest.approx((VDD + offset) / 2, abs=2e-3)
+
+
+# BLOCK DECK
+def test_block_deck_holds_a_at_code_63_and_b_at_code_0(tmp_path):
+    """clock_block.sp ties the block's pins in the order of the schematic's subcircuit line."""
+    deck = (ROOT / "benches" / "clock_block.sp").read_text()
+    instance = re.search(r"^Xdac (.*?)\n(?!\+)", deck.replace("\n+ ", " "), re.M).group(1).split()
+    text = netlist(ROOT / "xschem" / "kavit_dac.sch", tmp_path / "dac.spice").read_text().replace("\n+ ", " ")
+    ports = re.search(r"^\.subckt kavit_dac (.*)$", text, re.M).group(1).split()
+    nodes, cell = instance[:-1], instance[-1]
+    assert cell == "kavit_dac" and len(nodes) == len(ports)
+    pins = dict(zip(ports, nodes))
+    assert [pins[name] for name in ("AVDD", "DVDD", "VSS", "IREF", "CK", "OUTP", "OUTN")] == \
+        ["avdd", "dvdd", "0", "iref", "ck", "outp", "outn"]
+    assert all(pins[name] == "high" for name in ports if name.startswith("DA_"))
+    assert all(pins[name] == "0" for name in ports if name.startswith("DB_"))
+    assert re.search(r"^Vhigh high 0 \{vdd\}$", deck, re.M)
+    assert re.search(r"^wrdata clock_phases.txt v\(ck\) v\(pha\) v\(phb\)$", deck, re.M)

@@ -15,7 +15,7 @@ The core, the AMUX and the loads sit inside a P-tap ring to VSS and an N-well ri
     make          # builds every layout, netlist and deck, then runs signoff on kavit_dac
     make test     # builds, runs the unit tests and signoff, and prints signoff/pending
 
-Both create the virtual environment `.venv` and install the package into it when it is missing, so a machine needs only the EDA tools, the kit under `$PDK_ROOT` and Python 3.11. `make build` only builds. `.venv/bin/python -m kavit.sizing` re-runs the sizing and rewrites `kavit/sizes.toml` (about eleven minutes on two cores; `doc/budget.md` gives the measured runs). `.ci/run` is what CI runs: it checks the tools and calls `make test`.
+Both create the virtual environment `.venv` and install the package into it when it is missing, so a machine needs only the EDA tools, the kit under `$PDK_ROOT` and Python 3.11. `make build` only builds. `make tone-timing` runs the tone timing deck on the extracted block outside signoff, as `doc/budget.md` describes. `.venv/bin/python -m kavit.sizing` re-runs the sizing and rewrites `kavit/sizes.toml` (about eleven minutes on two cores; `doc/budget.md` gives the measured runs). `.ci/run` is what CI runs: it checks the tools and calls `make test`.
 
 ## Tools
 

@@ -820,11 +820,24 @@ The N-well ring has 2072 contacts and the P+ ring 2012, 0.340 um apart at most, 
     FAIL contacts, net and placement: not checked, since the tap does not form one closed ring
     guard_ring kavit_dac nwell AVDD: FAIL
 
+### Phases in the block
+
+The rows of the `clock` bench drive the AMUX from the buffer without the block's phase routes, which add about 33 fF to each phase and 13.6 fF between the two. `benches/clock_block.sp` reads the same figures on the extracted block, with the same post script: CK at exactly 50 % duty, sub-DAC A at code 63 and B at code 0 from their data pins, IREF from a bench current source, and zero-load copies of the block's PHA and PHB nets written to the record. No row holds it, because a run takes about 220 s against the clock bench's 40 s, so `signoff run` leaves it out. `signoff sim signoff/kavit_dac.toml clock_block --corner CORNER`, in a copy of the tree of commit 286db51 with the deck and its `[[bench]]` entry, on 2026-12-20, gave:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| duty error (the clock row's limit, 0.1 %) | +0.0106 % | +0.0121 % | +0.0156 % |
+| lowest crossing (the clock row's limit, 1.47 V) | 1.736 V | 1.580 V | 1.879 V |
+| CK rising to crossing | 302.6 ps | 424.6 ps | 228.0 ps |
+| CK falling to crossing | 303.4 ps | 425.6 ps | 229.3 ps |
+| ngspice run alone (tt), wall and CPU | 225 s, 224 s | | |
+
+The duty error moves by less than 0.001 % from the clock bench's, so the routes add no skew between the phases that the bench can see. The routes add 11 to 22 ps of delay. The crossing sits 28 to 53 mV higher than in the clock bench. The block's lines come from the sub-DACs and are held by them, while the clock bench leaves A_P and B_N without a source, which is the likely cause. The figures meet both clock rows' limits at every corner.
+
 ### Open points
 
 - The block's ground reaches the core only through its ring's met1 (0.29 um) and the ties to it. The core's open point that the ground should reach the array's met3 spines directly stands, and the block's extraction holds no resistance that would show it.
 - OUTP carries 9.8 fF more than OUTN. The difference sits in OUTP's coupling to DUMPP (12.16 fF against 6.93 fF between OUTN and DUMPN) and to VSS (11.02 against 6.98 fF). The loads' bars nest with DUMPP's outermost, beside OUTP's, which would explain it, but the parts were not taken apart. The output nodes see 200 ohm, so the difference is about 2 ps of time constant.
-- The `clock` bench drives the extracted AMUX gates from the extracted buffer without the block's phase routes, so its duty-error and crossing rows do not yet see the 33 fF added to each phase or the 13.6 fF between them. Both phases carry the same load, so the duty error should move little, but the crossing voltage was not checked on the block.
 - A's P and N lines differ in length (45.8 against 56.3 um of 2 um met3, about 0.25 ohm apart at 0.047 ohm/sq). A and B match each other exactly.
 - The fault command holds the analog region as numbers. `tests/test_dac.py` fails when they no longer match the drawn block.
 - The space right of the core above and below the loads is empty, about 48 x 38 um on each side.
