@@ -108,7 +108,7 @@ Severity is taken from the failing case alone:
      - medium
      - The block's specification benches run on its capacitance-only extraction, and the rows of the core, AMUX and clock benches hold the resistance of the rails, lines and phase nets. The tone record is 10 samples, with targets of 60 s a tone run and 25 s a static run.
      - ``doc/budget.md``: the core bench's measured time on the core extracted with resistance, and the tone run timed on the block extracted with capacitance only (1307 devices), with each lever and a projection of every stage.
-     - partly covered: the tone run took 87.8 s through ``signoff sim`` against the 60 s target, and the static sweep is not measured, so the projection runs from 18 to 36 minutes on eight cores and from 72 to 143 on two (``kavit:extraction:block_rc``)
+     - partly covered: the tone run took 87.8 s through ``signoff sim`` against the 60 s target, and the static sweep is not measured, so the projection runs from 18 to 36 minutes on eight cores and from 73 to 144 on two (``kavit:extraction:block_rc``)
    * - R3-3
      - A unit at twice its width is wider than the unit cell and the channels beside it are full, while a wider switch pair leaves the cell's current unchanged, so the msb_double_width fault as first written is never caught.
      - medium

@@ -1,29 +1,29 @@
 # CI budget
 
-CI must end within 60 minutes, and we plan for 30 on eight cores with the two-core projection under 120. Each stage's time below was measured on a clean clone with an empty HOME, by `bash .ci/run` with CI=true on commit ea57e8e, on 2026-12-20, on an eight-core machine of this kind. Three other jobs were running on the machine at the same time (load average about 4), so the figures lean high. The unit tests run in one process and every ngspice run is single-threaded. Signoff runs its tool jobs side by side.
+CI must end within 60 minutes, and we plan for 30 on eight cores with the two-core projection under 120. Each stage's time below was measured on a clean clone with an empty HOME, by `bash .ci/run` with CI=true on commit cbda054, on 2026-12-20, on an eight-core machine of this kind. Two other jobs ran on the machine at the same time (load average 3.8 to 5.3), so the figures lean high: the same stages took about two thirds of these times on commit ea57e8e, with the block not yet built, in a quieter run. The unit tests run in one process and every ngspice run is single-threaded. Signoff runs its tool jobs side by side.
 
 | Stage | Runs | Measured | Plan |
 |---|---|---|---|
-| install (`make .venv/installed`: virtual environment, pip) | | 40 s wall | |
-| build (GDS and LVS netlists) | 13 cells | 36 s wall, 50 s CPU (timed again alone, `make build` after removing `build/gds` and `build/netlist` in the same clone) | 6 min with the unit tests |
-| unit tests | 680 tests, among them ngspice runs of 5 to 40 s each | 273 s | |
+| install (`make .venv/installed`: virtual environment, pip) | | 33 s wall | |
+| build (GDS and LVS netlists) | 15 cells | 36 s wall, 50 s CPU for 13 cells on commit ea57e8e (`make build` alone) | 6 min with the unit tests |
+| unit tests | 919 tests, among them ngspice runs of 5 to 40 s each | 387 s | |
 | signoff lock | 3 files | 0 s | |
-| signoff drc | 13 cells | 29 s | 5 min for all cells |
-| signoff lvs | 13 cells | 14 s | |
-| signoff pex | 13 cells, the array, both rows, the core and the AMUX with resistance | 70 s | |
+| signoff drc | 15 cells | 90 s | 5 min for all cells |
+| signoff lvs | 15 cells | 43 s | |
+| signoff pex | 15 cells, the array, both rows, the core and the AMUX with resistance, the block with capacitance | 133 s | |
 | unit, switch and bias benches | 3 runs each (tt, ss, ff) | 0 to 1 s, 3 to 4 s and 14 to 21 s a run (commit ad0628d) | |
 | core bench | 3 runs (tt, ss, ff) on the core extracted with resistance | 110, 80 and 99 s a run (commit ad0628d) | |
 | clock bench | 3 runs (tt, ss, ff) on the buffer and loads extracted with capacitance and the AMUX with resistance | 37, 40 and 42 s wall a run, 36, 39 and 41 s CPU | |
-| spec stage as a whole | 15 runs | 167 s | |
-| static, tone, sweep, ripple, settle benches | | not built yet | 85 min |
-| faults: `guard_ring_gap` (copy, rebuild, ring check on the clean and the patched copy) | 1 | 54 s | 16 min for all faults |
-| whole `.ci/run` | | 576 s wall, 17.9 CPU minutes | |
+| spec stage as a whole | 15 runs | 239 s | |
+| static, tone, sweep, ripple, settle benches | | not built yet (the tone deck is timed below) | 85 min |
+| faults: `guard_ring_gap` and `nwell_ring_gap` (copy, rebuild, ring check on the clean and the patched copy) | 2 | 72 s | 16 min for all faults |
+| whole `.ci/run` | | 772 s wall, 24.9 CPU minutes | |
 
 The clock bench's times are of its three decks as signoff wrote them, run alone with `/usr/bin/time ngspice -b run.sp` in a copy of the run folders of `signoff run signoff/kavit_dac.toml -v` on the tree of commit 20a80d4, on 2026-12-20. Each is a 40 ns transient at a 5 ps maximum step (about 8,000 time points), and about 15 s of each is loading the models.
 
 The core bench is the slowest run. Its extracted netlist holds 76802 wiring resistors (42099 of them in the array), and one `.dc` sweep of eleven states takes 80 to 110 s, of which about 15 s is loading the models. KLU and a start near each corner's bias are what keep it there. With the default solver one operating point of the array alone took 114 s instead of 30 s, and without the start the first point of the core fell back to gmin stepping, which ran for over ten minutes.
 
-On two cores the unit tests and the install stay as they are (about 5.2 minutes), and the signoff stages, about 12 CPU minutes in this run, take about 6 to 7 minutes on two jobs, so the projection is about 13 minutes. The longest single run, the core bench at tt, sets no limit at that size.
+On two cores the unit tests and the install stay as they are (about 7 minutes), and the signoff stages, about 18 CPU minutes in this run, take about 9 minutes on two jobs, so the projection is about 16 minutes. The longest single run, the core bench at tt, sets no limit at that size.
 
 The slowest unit tests are the ngspice checks of the sizing (`tests/test_sizing.py`, `tests/test_switch_sizing.py`, `tests/test_cascode_mirror.py`) and the crossing of the driver on its schematic (`tests/test_switch_driver.py`), each one run that loads the kit's models. The schematic runs of the four switch pairs at three corners (`tests/test_switch_pair.py`) take about 24 s together. The clock buffer's tests run its schematic at three corners (about 40 s, the listed miss `kavit:miss:clock_schematic_figures`) and the extracted load at tt.
 
@@ -104,15 +104,15 @@ The table projects each stage of the CI budget from the tone run. A transient st
 
 | Stage | Runs | Assumes | CPU minutes, plan | CPU minutes, projected |
 |---|---|---|---|---|
-| build, unit tests, drc, lvs and pex | | the measured run of commit ad0628d above, not measured again with the block, whose own drc, lvs and pex it does not hold | 13 | 13 |
+| build, unit tests, drc, lvs and pex | | the clean run of commit cbda054 above, which holds the block's drc, lvs and pex: about 15 CPU minutes for the install, build, unit tests, drc, lvs and pex, taken as the whole run's 24.9 CPU minutes less the spec stage and the faults, on a loaded machine | 13 | 15 |
 | static | 123 | no static run was measured. A 64-code DC sweep of sub-DAC A on the block, driven by behavioural data sources, had not finished after 10 minutes and was stopped. The lower figure takes 128 codes at 8 iterations each from the last solution, the upper one 65 iterations each (a fresh operating point, as the tone run's took), at 9.0 ms an iteration plus 5 s of reading | 51 | 29 to 164 |
 | tone | 43 | 71 s a run, a mismatch run as long as a nominal one | 43 | 51 |
 | sweep | 3 runs of 3 tones | 20 samples a tone and one of warm-up, at the same step | 8 | 19 |
 | ripple | 3 | 50 samples and one of warm-up | 12 | 16 |
 | settle | 3 | two samples after the step and one of warm-up | 2 | 1 |
 | faults | 4 copies, 6 static and 6 tone runs | 1.7 minutes to build and extract a copy (`make build` from clean took 90 s of CPU here before the block was added, the block's extraction 12 s), static runs as above | 20 | 15 to 22 |
-| total | | | about 150 | 144 to 286 |
+| total | | | about 150 | 146 to 288 |
 | eight cores | | | 19 minutes | 18 to 36 minutes |
-| two cores | | | 75 minutes | 72 to 143 minutes |
+| two cores | | | 75 minutes | 73 to 144 minutes |
 
 At the lower static figure the budget holds on both machines, with the tone, sweep and ripple stages over their targets and the static stage under its own. At the upper one the eight-core run passes the 30 minutes we plan for and the two-core run passes the 120 minutes after which a landing is refused. The static sweep therefore decides the budget, and it must continue each code from the last solution. The next cut is the device count. In the probe above, halving the switch fingers was worth about a tenth of each transient, one device a switch about a quarter, and merging every parallel set half.
