@@ -1,4 +1,7 @@
+import importlib.util
 import re
+import shutil
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -78,3 +81,29 @@ def stack_operating_point(weight, switch_geometry, cascode_geometry, folder):
               "let vcd = v(cd)", "print vcd", "print vdsat_unit", "print vdsat_cas", "print id_unit",
               ".endc", ".end"]
     return spice.run("\n".join(lines) + "\n", folder, expect=("vcd", "vdsat_unit", "vdsat_cas", "id_unit"))
+
+
+# PLANTED FAULTS
+def patched_module(folder, relative, patch, name):
+    """The module at relative (under the project's root) copied into folder, patched, and imported as name.
+
+    The patch must apply exactly, with no offset and no fuzz, so that a drifting file is noticed."""
+    target = Path(folder) / relative
+    target.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy(ROOT / relative, target)
+    for options in (["--dry-run"], []):
+        done = subprocess.run(["patch", "-p1", "--fuzz=0", *options, "-i", str(patch)], cwd=folder,
+                              capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout + done.stderr
+        assert "offset" not in done.stdout and "fuzz" not in done.stdout, done.stdout
+    spec = importlib.util.spec_from_file_location(name, target)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def says_test_bug(patch):
+    """The lines before a patch's first file header say that it is a deliberate test bug."""
+    lines = Path(patch).read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(("diff --git", "---")))
+    return start > 0 and "deliberate test bug" in " ".join(lines[:start])

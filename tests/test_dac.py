@@ -1,4 +1,3 @@
-import importlib.util
 import re
 import shlex
 import shutil
@@ -13,7 +12,7 @@ from kavit import pdk
 from kavit.check import guard_ring
 from kavit.layout import CELLS, amux, clock_buffer, dac, dac_core, driver_strip, load
 from kavit.netlist import netlist
-from shared import labels, read_back, trace_net, under
+from shared import labels, patched_module, read_back, says_test_bug, trace_net, under
 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "xschem" / "kavit_dac.sch"
@@ -357,25 +356,11 @@ def test_fault_command_checks_the_analog_region(block):
 @pytest.fixture(scope="module")
 def patched(tmp_path_factory):
     """The block generator with tests/faults/nwell_ring_gap.patch applied to a copy of it."""
-    folder = tmp_path_factory.mktemp("fault")
-    target = folder / "kavit" / "layout" / "dac.py"
-    target.parent.mkdir(parents=True)
-    shutil.copy(ROOT / "kavit" / "layout" / "dac.py", target)
-    for options in (["--dry-run"], []):
-        done = subprocess.run(["patch", "-p1", "--fuzz=0", *options, "-i", str(PATCH)], cwd=folder,
-                              capture_output=True, text=True)
-        assert done.returncode == 0, done.stdout + done.stderr
-        assert "offset" not in done.stdout and "fuzz" not in done.stdout, done.stdout
-    spec = importlib.util.spec_from_file_location("patched_dac", target)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return patched_module(tmp_path_factory.mktemp("fault"), "kavit/layout/dac.py", PATCH, "patched_dac")
 
 
 def test_patch_says_it_is_a_test_bug():
-    lines = PATCH.read_text().splitlines()
-    start = next(index for index, line in enumerate(lines) if line.startswith(("diff --git", "---")))
-    assert start > 0 and "deliberate test bug" in " ".join(lines[:start])
+    assert says_test_bug(PATCH)
 
 
 def test_patched_block_fails_the_nwell_ring_check(tmp_path, block, patched):

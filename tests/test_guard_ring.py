@@ -1,5 +1,3 @@
-import importlib.util
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -12,6 +10,7 @@ from kavit import pdk
 from kavit.check import guard_ring as checker
 from kavit.layout import guard_ring, switch_driver, unit_source
 from kavit.layout.device import Shapes
+from shared import patched_module, says_test_bug
 
 ROOT = Path(__file__).resolve().parents[1]
 PATCH = ROOT / "tests" / "faults" / "guard_ring_gap.patch"
@@ -613,25 +612,11 @@ def test_unknown_check_fails():
 @pytest.fixture(scope="module")
 def patched(tmp_path_factory):
     """The generator with tests/faults/guard_ring_gap.patch applied to a copy of it."""
-    folder = tmp_path_factory.mktemp("fault")
-    target = folder / "kavit" / "layout" / "guard_ring.py"
-    target.parent.mkdir(parents=True)
-    shutil.copy(ROOT / "kavit" / "layout" / "guard_ring.py", target)
-    for options in (["--dry-run"], []):
-        done = subprocess.run(["patch", "-p1", "--fuzz=0", *options, "-i", str(PATCH)], cwd=folder,
-                              capture_output=True, text=True)
-        assert done.returncode == 0, done.stdout + done.stderr
-        assert "offset" not in done.stdout and "fuzz" not in done.stdout, done.stdout
-    spec = importlib.util.spec_from_file_location("patched_guard_ring", target)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return patched_module(tmp_path_factory.mktemp("fault"), "kavit/layout/guard_ring.py", PATCH, "patched_guard_ring")
 
 
 def test_patch_says_it_is_a_test_bug():
-    lines = PATCH.read_text().splitlines()
-    start = next(index for index, line in enumerate(lines) if line.startswith(("diff --git", "---")))
-    assert start > 0 and "deliberate test bug" in " ".join(lines[:start])
+    assert says_test_bug(PATCH)
 
 
 @pytest.mark.parametrize("kind", guard_ring.KINDS)
