@@ -1,7 +1,7 @@
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 BUILD := build
-CELLS := kavit_unit_source kavit_switch_pair_w1 kavit_switch_pair_w2 kavit_switch_pair_w4 kavit_switch_pair_w8 kavit_switch_driver kavit_driver_strip kavit_unit_array kavit_cascode_mirror kavit_subdac kavit_dac_core kavit_amux kavit_load kavit_clock_buffer kavit_dac
+CELLS := kavit_unit_source kavit_switch_pair_w1 kavit_switch_pair_w2 kavit_switch_pair_w4 kavit_switch_pair_w8 kavit_switch_driver kavit_driver_strip kavit_unit_array kavit_cascode_mirror kavit_decap kavit_subdac kavit_dac_core kavit_amux kavit_load kavit_clock_buffer kavit_dac
 SIZES := kavit/sizes.toml
 XSCHEMRC := xschem/xschemrc
 
@@ -39,15 +39,15 @@ $(BUILD)/netlist/kavit_subdac.spice: xschem/kavit_switch_pair_w1.sch xschem/kavi
 	xschem/kavit_switch_pair_w8.sch xschem/kavit_switch_pair_w8.sym
 $(BUILD)/netlist/kavit_dac_core.spice: xschem/kavit_unit_array.sch xschem/kavit_unit_array.sym \
 	xschem/kavit_subdac.sch xschem/kavit_subdac.sym xschem/kavit_cascode_mirror.sch xschem/kavit_cascode_mirror.sym \
-	xschem/kavit_unit_source.sch xschem/kavit_unit_source.sym
+	xschem/kavit_decap.sch xschem/kavit_decap.sym xschem/kavit_unit_source.sch xschem/kavit_unit_source.sym
 $(BUILD)/netlist/kavit_driver_strip.spice: xschem/kavit_switch_driver.sch xschem/kavit_switch_driver.sym
 $(BUILD)/netlist/kavit_dac.spice: xschem/kavit_dac_core.sch xschem/kavit_dac_core.sym \
 	xschem/kavit_driver_strip.sch xschem/kavit_driver_strip.sym xschem/kavit_switch_driver.sch xschem/kavit_switch_driver.sym \
 	xschem/kavit_amux.sch xschem/kavit_amux.sym xschem/kavit_clock_buffer.sch xschem/kavit_clock_buffer.sym \
 	xschem/kavit_load.sch xschem/kavit_load.sym \
 	xschem/kavit_unit_array.sch xschem/kavit_unit_array.sym xschem/kavit_subdac.sch xschem/kavit_subdac.sym \
-	xschem/kavit_cascode_mirror.sch xschem/kavit_cascode_mirror.sym xschem/kavit_unit_source.sch xschem/kavit_unit_source.sym \
-	xschem/kavit_switch_pair_w1.sch xschem/kavit_switch_pair_w1.sym xschem/kavit_switch_pair_w2.sch xschem/kavit_switch_pair_w2.sym \
+	xschem/kavit_cascode_mirror.sch xschem/kavit_cascode_mirror.sym xschem/kavit_decap.sch xschem/kavit_decap.sym \
+	xschem/kavit_unit_source.sch xschem/kavit_unit_source.sym xschem/kavit_switch_pair_w1.sch xschem/kavit_switch_pair_w1.sym xschem/kavit_switch_pair_w2.sch xschem/kavit_switch_pair_w2.sym \
 	xschem/kavit_switch_pair_w4.sch xschem/kavit_switch_pair_w4.sym xschem/kavit_switch_pair_w8.sch xschem/kavit_switch_pair_w8.sym
 
 # TESTS

@@ -5,7 +5,10 @@ core: unit array, both switch rows and the cascode mirror, one cell of each sub-
 * solver. The sweep's first point must start near the bias of its own corner (IREF and VBC of
 * the extracted core at ss, ff and tt), or it falls back to gmin stepping, which ran for over
 * ten minutes
-.options klu
+* A 1 Tohm shunt on every node keeps the sweep out of gmin stepping. With the decap on VBC,
+* the sweep fell back to it four times at tt and five at ff without one,
+* and a run took 19 and 28 minutes in place of two
+.options klu rshunt=1e12
 .nodeset v(iref)={vdd < 1.71 ? 0.954 : vdd > 1.89 ? 0.916 : 0.934}
 + v(xcore.vbc)={vdd < 1.71 ? 1.384 : vdd > 1.89 ? 1.22 : 1.307}
 

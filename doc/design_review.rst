@@ -54,7 +54,7 @@ Severity is taken from the failing case alone:
      - high
      - One pending row per specification row, no name a prefix of another, no wildcard over drc, lvs, pex or faults, and met rows dropped for good.
      - ``signoff lock`` against the locked list. The run in which a met specification row is made to fail needs a met specification row first.
-     - partly covered: lock passes, no specification row is met yet
+     - covered: the dnl, inl and psrr rows and their mismatch forms are met at tt, ss and ff and have left ``signoff/pending``, so a later miss of any of them fails CI. ``signoff lock`` passes, and the faults ``msb_double_width_inl`` and ``cascode_gate_open`` make the met inl row fail on their patched copies in every ``signoff run``
    * - DR7
      - Model loading, fault copies and the larger extracted block take the first budget of 89 CPU minutes to about 120, past 60 minutes on two cores.
      - medium
@@ -114,7 +114,7 @@ Severity is taken from the failing case alone:
      - medium
      - The fault doubles the width of the eight unit sources of one B8 group, and in the patched copy the array generator takes its column pitch from the widest unit.
      - The faults ``msb_double_width_inl`` and ``msb_double_width_image`` in ``signoff run signoff/kavit_dac.toml``.
-     - open: not planted yet (``kavit:fault:msb_double_width_inl``, ``kavit:fault:msb_double_width_image``)
+     - partly covered: ``msb_double_width_inl`` is planted (sub-DAC B's cell 8_0, the array's column pitch from the wide unit) and caught by the inl row; ``msb_double_width_image`` waits for the tone bench (``kavit:fault:msb_double_width_image``)
    * - R3-4
      - Magic's resistance extraction can fail on a cell with no MOS device, so a plan that extracts ``kavit_load`` with resistance leaves its pex failing.
      - medium

@@ -70,6 +70,31 @@ def netlist(schematic, output):
     return output
 
 
+def testbench(schematic):
+    """xschem's netlist of a testbench: the top as plain deck lines, the cells below it as subcircuits."""
+    schematic = Path(schematic).resolve()
+    xschem = shutil.which("xschem")
+    if not xschem:
+        raise NetlistError("xschem is not on PATH")
+    if not schematic.is_file():
+        raise NetlistError(f"no schematic {schematic}")
+    check_source(schematic.read_text(), schematic.name)
+    (Path.home() / ".xschem").mkdir(exist_ok=True)
+
+    with tempfile.TemporaryDirectory() as folder:
+        command = [xschem, "-n", "-s", "-q", "-x", "--rcfile", str(RCFILE), "-o", folder,
+                   "--tcl", "set undo_type memory; set top_subckt 0; set lvs_netlist 0", str(schematic)]
+        run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        if run.returncode != 0:
+            raise NetlistError(f"xschem exited with {run.returncode}:\n{run.stdout}{run.stderr}")
+        written = Path(folder) / f"{schematic.stem}.spice"
+        if not written.is_file() or not written.stat().st_size:
+            raise NetlistError(f"xschem wrote no netlist for {schematic}:\n{run.stdout}{run.stderr}")
+        text = written.read_text()
+    check(text, schematic.name)
+    return text
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2:

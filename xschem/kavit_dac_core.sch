@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {The array holds both sub-DACs' units and the reference units. REF is diode-connected on IREF.} -400 -700 0 0 0.3 0.3 {}
+T {The array holds both sub-DACs' units and the reference units. REF is diode-connected on IREF. The decap holds VBC against AVDD ripple.} -400 -700 0 0 0.3 0.3 {}
 C {ipin.sym} -900 -600 0 0 {name=p1 lab=A8_0_GP}
 C {ipin.sym} -900 -570 0 0 {name=p2 lab=A8_0_GN}
 C {ipin.sym} -900 -540 0 0 {name=p3 lab=A8_1_GP}
@@ -82,6 +82,9 @@ C {lab_pin.sym} -120 460 0 0 {name=l25 lab=IREF}
 C {lab_pin.sym} -120 480 0 0 {name=l26 lab=VBC}
 C {lab_pin.sym} -120 500 0 0 {name=l27 lab=AVDD}
 C {lab_pin.sym} -120 520 0 0 {name=l28 lab=VSS}
+C {kavit_decap.sym} 0 700 0 0 {name=xdecap}
+C {lab_pin.sym} -120 680 0 0 {name=l95 lab=VBC}
+C {lab_pin.sym} -120 700 0 0 {name=l96 lab=VSS}
 C {kavit_subdac.sym} 600 -200 0 0 {name=xa}
 C {lab_pin.sym} 420 -300 0 0 {name=l29 lab=A8_0}
 C {lab_pin.sym} 460 -300 0 0 {name=l30 lab=A8_1}

@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from kavit import pdk
-from kavit.layout import cascode_mirror, device, guard_ring, subdac, unit_array
+from kavit.layout import cascode_mirror, decap, device, guard_ring, subdac, unit_array
 from kavit.layout.device import D, GRID, Shapes, edges, snap_up
 from kavit.layout.unit_array import BUS, BUS_END, BUS_PITCH, STACK, TRACK, TRACK_PITCH, VIA1, VIA1_PAD_HEIGHT, VIA2
 
@@ -77,11 +77,12 @@ def channel(shapes, nets, edge, far, direction):
 
 def draw(layout, sizes=None):
     """The shared unit array, sub-DAC A's switch row below it, B's mirrored above, the mirror beside A,
-    all inside a P+ ring to VSS."""
+    the decap on VBC beside B, all inside a P+ ring to VSS."""
     sizes = sizes or read_sizes()
     array = unit_array.draw(layout, {key: sizes[key] for key in unit_array.KEYS})
     row = subdac.draw(layout, {key: sizes[key] for key in subdac.KEYS})
     mirror = cascode_mirror.draw(layout, {key: sizes[key] for key in cascode_mirror.KEYS})
+    capacitor = decap.draw(layout)
     top = layout.create_cell(NAME)
     shapes = Shapes()
 
@@ -89,6 +90,8 @@ def draw(layout, sizes=None):
     array_ports = labels(layout, array, (pdk.MET2_LABEL,))
     row_ports = labels(layout, row, (pdk.MET2_LABEL, pdk.MET3_LABEL, pdk.MET1_LABEL))
     mirror_ports = labels(layout, mirror, (pdk.MET2_LABEL, pdk.MET1_LABEL))
+    decap_box = capacitor.bbox()
+    decap_ports = labels(layout, capacitor, (pdk.MET2_LABEL, pdk.MET1_LABEL))
 
     # The array's axis is the middle of its units, not of its outline, which holds one more bus below
     units = db.Box()
@@ -145,6 +148,14 @@ def draw(layout, sizes=None):
     top.insert(db.CellInstArray(row.cell_index(), b_trans))
     top.insert(db.CellInstArray(mirror.cell_index(), mirror_trans))
 
+    # DECAP in the mirror's place mirrored about the axis, left of B's row
+    decap_bottom = 2 * middle_y - mirror_top
+    if decap_box.height() > mirror_box.height() or array_box.left + decap_box.width() > chosen - MIRROR_GAP:
+        raise ValueError(f"the decap ({decap_box.width() / 1000} x {decap_box.height() / 1000} um) does not fit "
+                         f"left of B's row in the mirror's band")
+    decap_trans = db.Trans(array_box.left - decap_box.left, decap_bottom - decap_box.bottom)
+    top.insert(db.CellInstArray(capacitor.cell_index(), decap_trans))
+
     # ROUTING in the two channels
     nets_a = [(f"A{cell}", [a_ports[f"A{cell}"]], [chosen + cs[cell]]) for cell in CELLS]
     nets_a += [("VBN", [a_ports["VBN"], a_ports["REF"]], [mirror_x("VBN")]),
@@ -152,6 +163,16 @@ def draw(layout, sizes=None):
     levels = channel(shapes, nets_a, array_box.bottom, row_top, -1)
     nets_b = [(f"B{cell}", [a_ports[f"B{cell}"]], [chosen + cs[cell]]) for cell in CELLS]
     channel(shapes, nets_b, array_box.top, 2 * middle_y - row_top, 1)
+
+    # VBC: the array's joining track runs on up through the top dummy row, then jogs under the decap to TOP
+    vbc_x = a_ports["VBC"]
+    vbc_track = metal_under(layout, array, pdk.MET2, array_ports["VBC"][1])
+    top_x = decap_trans.trans(decap_ports["TOP"][1]).x
+    jog = decap_bottom - TRACK
+    shapes.add(pdk.MET2, vbc_x - TRACK // 2, vbc_track.top - TRACK, vbc_x + TRACK // 2, decap_bottom - TRACK // 2)
+    shapes.add(pdk.MET2, min(top_x, vbc_x) - TRACK // 2, jog - TRACK // 2, max(top_x, vbc_x) + TRACK // 2,
+               jog + TRACK // 2)
+    shapes.add(pdk.MET2, top_x - TRACK // 2, jog - TRACK // 2, top_x + TRACK // 2, decap_bottom + TRACK)
 
     # RING round everything, the same distance above the middle as below it
     reach = max(middle_y - (mirror_top - mirror_box.height()), middle_y - row_bottom)
@@ -193,7 +214,7 @@ def draw(layout, sizes=None):
     shapes.add(pdk.MET2, x - STACK // 2, outline.bottom, x + STACK // 2, y + STACK // 2)
     shapes.label(pdk.MET2_LABEL, "AVDD", x, outline.bottom + STACK // 2)
 
-    # VSS: the array's ring, the rows' rails and the mirror's ring tied to the core's ring in met1
+    # VSS: the array's ring, the rows' rails and the rings of the mirror and the decap tied to the core's ring in met1
     met1 = 2 * guard_ring.MET1_HALF
     inset = guard_ring.clearance("ptap") + met1
     for index in range(TIES):
@@ -204,9 +225,9 @@ def draw(layout, sizes=None):
     for trans in (a_trans, b_trans):
         box = trans.trans(rail)
         shapes.add(pdk.MET1, row_right - GRID, box.bottom, ring.metal_inner.right + met1, box.top)
-    placed = mirror_trans.trans(mirror_box)
-    y = device.snap_down((placed.bottom + placed.top) // 2)
-    shapes.add(pdk.MET1, ring.metal_inner.left - met1, y - met1, placed.left + inset, y + met1)
+    for placed in (mirror_trans.trans(mirror_box), decap_trans.trans(decap_box)):
+        y = device.snap_down((placed.bottom + placed.top) // 2)
+        shapes.add(pdk.MET1, ring.metal_inner.left - met1, y - met1, placed.left + inset, y + met1)
 
     shapes.add(pdk.BOUNDARY, *edges(outline))
     shapes.write(layout, top)

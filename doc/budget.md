@@ -116,3 +116,73 @@ The table projects each stage of the CI budget from the tone run. A transient st
 | two cores | | | 75 minutes | 73 to 144 minutes |
 
 At the lower static figure the budget holds on both machines, with the tone, sweep and ripple stages over their targets and the static stage under its own. At the upper one the eight-core run passes the 30 minutes we plan for and the two-core run passes the 120 minutes after which a landing is refused. The static sweep therefore decides the budget, and it must continue each code from the last solution. The next cut is the device count. In the probe above, halving the switch fingers was worth about a tenth of each transient, one device a switch about a quarter, and merging every parallel set half.
+
+## Static run
+
+The static bench (`benches/static.sp`, described under Static bench in the cells notes) sweeps 128 states by one `.dc` and then runs six AC analyses, each after an operating point of its own. Every figure below was measured on 2026-12-20 on the working tree of commit cbda054 with the bench's files, the block built by `make build` and extracted with capacitance only. Runs by hand are `/usr/bin/time ngspice -b run.sp` in a copy of the tt run folder that signoff wrote, with the start-up settings that signoff gives ngspice (those of `make tone-timing`). One ngspice thread each, on the eight-core machine shared with two other workers. The load average at the start of each run is given next to it.
+
+### Measured run
+
+| Run | Wall | CPU | Load | Iterations |
+|---|---|---|---|---|
+| final deck by hand | 18.6 s | 18.6 s | 1.84 | 3422 |
+| the same | 19.7 s | 19.7 s | 1.66 | 3422 |
+| the same, beside the resistance run of this bench | 34.1 s | 33.5 s | 2.63 | 3422 |
+| `signoff sim signoff/kavit_dac.toml static --corner tt --samples 0 -j 1` | 33.0 s, of which 10.2 s before ngspice starts, 22.3 s in ngspice and 0.4 s of post script | 33.7 s | 3.48 | 3422 |
+| the same at ss and ff, `--corner ss,ff -j 2` | 14.8 s (ss) and 30.5 s (ff) in ngspice | | 3.17 | 2296 (ss), 5881 (ff) |
+
+Reading the models and the block takes about 5.5 s of each run. The rest is the Newton iterations, which cost 3.8 to 8.3 ms each on this machine over the day, with what else ran beside. At 3.8 ms the tt run takes 18.6 s, within the 25 s a static run may take, and at 8.3 ms 34 s. The tt mismatch runs below took 16 to 36 s, 24.0 s on average. The ss run needs 2296 iterations and stays within 25 s at any cost seen. The ff run needs 5881 iterations and 24 runs of gmin stepping, about 17 of them in the sweep, so it takes 28 to 54 s and misses the 25 s by 3 to 29 s (41 to 71 s in the mismatch runs below, at the day's load). Neither gmin 1e-11 (5726 iterations) nor the default reltol (5865) helps at ff, and a 1 Gohm shunt (4607 iterations) moves the tt PSRR by 0.04 dB.
+
+The mismatch runs, through signoff with two jobs at a time and two other workers on the machine:
+
+| Run | Runs | Wall | CPU | ngspice a run (from the run folder's file times) |
+|---|---|---|---|---|
+| `signoff sim signoff/kavit_dac.toml static --corner tt --samples 40 -j 2` (beside the resistance run) | 41 | 521.7 s | 1011 s, 24.7 s a run | 16.3 to 35.9 s, mean 24.0 s |
+| `signoff sim signoff/kavit_dac.toml static --corner ss,ff --samples 40 -j 2` | 82 | 1501 s | 2946 s, 17.7 s a run at ss and 54.1 s at ff (shared by the runs' ngspice times) | ss 13.4 to 24.3 s, mean 17.5 s; ff 30.5 (nominal) to 70.6 s, mean 53.4 s |
+
+### Levers
+
+Each lever is one change to the final deck, run by hand one at a time at tt, while the resistance run of this bench held another core. The changes are those of the lever's figures against the final deck's. Iterations are the figure to compare, because the cost of an iteration moved by a factor of two over the day.
+
+| Run | Wall | CPU | Load | Iterations | Runs of gmin stepping | dnl_lsb | inl_lsb | psrr_db |
+|---|---|---|---|---|---|---|---|---|
+| final deck: Gray order, each code from the last, KLU, 10 Gohm shunt, reltol 1e-4, bypass, operating points by gmin stepping | 34.1, 19.7, 18.6 s | 33.5, 19.7, 18.6 s | 2.63, 1.66, 1.84 | 3422 | 9 | 0.000090 | 0.000140 | 41.5477 dB |
+| every code from scratch (signoff's HSPICE compatibility left on) | 69.7 s | 69.2 s | 2.41 | 8204 | 134 | 0 | 0 | 0 |
+| counting order in place of the Gray order | 44.2 s | 44.1 s | 2.19 | 5381 | 12 | +0.000074 | +0.000041 | 0 |
+| default solver in place of KLU | 45.8 s | 45.5 s | 2.09 | 3268 | 7 | 0 | 0 | -0.0018 dB |
+| 1 Tohm shunt in place of 10 Gohm | 25.0 s | 25.0 s | 2.32 | 4472 | 10 | -0.000062 | -0.000094 | +0.0030 dB |
+| no shunt | 26.9 s | 26.8 s | 2.15 | 4373 | 8 | -0.000079 | -0.000095 | +0.0030 dB |
+| default reltol (1e-3) | 19.4 s | 19.4 s | 2.56 | 3099 | 7 | +0.000971 | +0.001018 | -0.0076 dB |
+| no bypass | 28.2 s, 25.8 s | 28.2 s, 25.7 s | 2.53, 1.76 | 3212 | 6 | 0 | 0 | +0.0008 dB |
+| a first Newton pass before gmin stepping at each operating point | 20.7 s | 20.7 s | 2.35 | 3697 | 4 | 0 | 0 | +0.0008 dB |
+| a `.nodeset` of IREF and VBC from a first run | 25.1 s | 25.0 s | 2.23 | 3424 | 9 | 0 | 0 | 0 |
+
+What each lever did:
+
+- Signoff reads the kit with `ngbehavior=hsa`, and in HSPICE compatibility a `.dc` sweep solves every point as a fresh operating point. That is the likely cause of the 75 iterations a code seen before, and of the first sweep on the block that had not finished after 10 minutes: without a shunt every one of those fresh points fell into gmin stepping here, which took about 20 s a point, and the deck's first version, with a 1 Tohm shunt and the default reltol, took 116 s. Turning the mode off before the sweep takes 58 % of the iterations off and moves no figure.
+- With each code starting from the last, the Gray order takes 36 % of the iterations off against counting order, where up to four lines change at once (code 7 to 8 and its repeats).
+- KLU takes 5 % more iterations than the default solver here, but an iteration costs 12.3 ms with the default solver against 3.8 to 8.3 ms with KLU.
+- The 10 Gohm shunt takes a fifth off the iterations and moves the figures by 0.0001 LSB and 0.003 dB. It likely holds the nodes that only leakage would otherwise set, such as the stacks of off transistors in the drivers' gates, but that was not probed. 1 Tohm does nothing for the time.
+- reltol 1e-4 costs a tenth more iterations and brings the sweep within 0.0001 LSB of the figures that a solve from scratch gives at every code (the run without the switch). The default was 0.001 LSB off. Both are far inside the rows, and we keep the tighter one for its small cost.
+- Bypass takes a quarter off the run at like load with 6 % more iterations.
+- Going straight to gmin stepping at the seven operating points saves 275 iterations, since most of them missed the first hundred iterations of the plain Newton pass.
+- A `.nodeset` of IREF and VBC did nothing.
+
+### Projection
+
+The static stage is 123 runs: the nominal run and 40 samples at tt, ss and ff. A run through signoff cost 24.7 s of CPU at tt, 17.7 s at ss and 54.1 s at ff in the mismatch runs above, with the preparation shared over the samples, which is 66 CPU minutes for the stage. At the lowest cost of an iteration seen (3.8 ms, plus 5.5 s of reading) the three corners take 18.5, 14.2 and 27.8 s, which is 41 CPU minutes. The faults stage is recounted with 6 static runs at these times (2.0 to 3.2 minutes), 1.7 minutes for each of the 4 copies and 6 tone runs of 71 s.
+
+| Stage | Runs | CPU minutes, plan | CPU minutes, projected in the tone run | CPU minutes now |
+|---|---|---|---|---|
+| build, unit tests, drc, lvs and pex | | 13 | 13 | 13 |
+| static | 123 | 51 | 29 to 164 | 41 to 66 |
+| tone | 43 | 43 | 51 | 51 |
+| sweep | 3 runs of 3 tones | 8 | 19 | 19 |
+| ripple | 3 | 12 | 16 | 16 |
+| settle | 3 | 2 | 1 | 1 |
+| faults | 4 copies, 6 static and 6 tone runs | 20 | 15 to 22 | 16 to 17 |
+| total | | about 150 | 144 to 286 | 157 to 183 |
+| eight cores | | 19 minutes | 18 to 36 minutes | 20 to 23 minutes |
+| two cores | | 75 minutes | 72 to 143 minutes | 79 to 92 minutes |
+
+The static stage now sits between 10 under and 15 over the plan's 51 CPU minutes, the excess all in the ff runs. On two cores it takes 21 to 33 minutes. The whole CI stays under the 30 minutes we plan for on eight cores and under the 120 after which a landing is refused on two, but passes the plan's 75 minutes on two cores by 4 to 17. The tone, sweep and ripple stages still carry the projections of the tone run. The next cut is the ff corner: its 5881 iterations are 1.7 times those of tt, much of it in about 17 points of the sweep that fall back to gmin stepping, which neither the solver's tolerances nor gmin moved. The device count is the other lever, as in the tone run.
