@@ -4,11 +4,11 @@ Kavit is a Python library of SKY130 layout primitives and the analog blocks buil
 
 The first block is `kavit_dac`, a times-2 interleaved 6-bit current-steering DAC at 250 MS/s. Two 6-bit sub-DACs run at 125 MS/s each, and an analog multiplexer steers the one that holds a fresh sample to the output and the other to a dump load. The block sits beside a digital serializer, so its switch drivers and clock buffer run from their own supply behind a guard ring. Its specification is `signoff/kavit_dac.limits.toml`. The block is laid out whole as `kavit_dac` (207.36 x 165.15 um) and passes drc, lvs and pex in signoff, extracted with capacitance only. It holds:
 
-- `kavit_dac_core`: the shared unit array of both sub-DACs, their two switch rows and the cascode mirror inside a P-tap ring, signed off with its wiring resistance and held by the rows of its own `core` bench
+- `kavit_dac_core`: the shared unit array of both sub-DACs, their two switch rows, the cascode mirror and a decoupling capacitor on the cascode gates (`kavit_decap`) inside a P-tap ring, signed off with its wiring resistance and held by the rows of its own `core` bench
 - `kavit_amux`, `kavit_clock_buffer` and `kavit_load`: the AMUX, the buffer that makes its two phases from CK, and the four 200 ohm loads, with the `clock` bench holding the duty error and the phase crossing of the extracted buffer into the extracted AMUX
 - two `kavit_driver_strip`s, the ten switch drivers of each sub-DAC on DVDD
 
-The core, the AMUX and the loads sit inside a P-tap ring to VSS and an N-well ring to AVDD, and the strips and the clock buffer outside them. Both rings pass our ring check, and a planted gap in the N-well ring is caught. None of the specification's benches is built yet, and `signoff/pending` lists what is missing.
+The core, the AMUX and the loads sit inside a P-tap ring to VSS and an N-well ring to AVDD, and the strips and the clock buffer outside them. Both rings pass our ring check, and a planted gap in the N-well ring is caught. The `static` bench holds the specification's dnl, inl and psrr rows and their mismatch forms on the extracted block at tt, ss and ff, and two planted faults (a double-width MSB cell and an open cascode gate) must fail its inl row. The tone, sweep, ripple and settle benches are not built yet, and `signoff/pending` lists what is missing.
 
 ## On a fresh machine
 

@@ -1,29 +1,29 @@
 # CI budget
 
-CI must end within 60 minutes, and we plan for 30 on eight cores with the two-core projection under 120. Each stage's time below was measured on a clean clone with an empty HOME, by `bash .ci/run` with CI=true on commit cbda054, on 2026-12-20, on an eight-core machine of this kind. Two other jobs ran on the machine at the same time (load average 3.8 to 5.3), so the figures lean high: the same stages took about two thirds of these times on commit ea57e8e, with the block not yet built, in a quieter run. The unit tests run in one process and every ngspice run is single-threaded. Signoff runs its tool jobs side by side.
+CI must end within 60 minutes, and we plan for 30 on eight cores with the two-core projection under 120. Each stage's time below was measured on a clean clone in a folder made by `mktemp -d`, with an empty HOME, by `bash .ci/run` with CI=true on commit a698bc0, on 2026-12-20, on an eight-core machine of this kind with nothing else of ours running. The folder has no `../shared`, so signoff's lock check read N/A there; `signoff lock` passes in the project's own checkout. The unit tests run in one process and every ngspice run is single-threaded. Signoff runs its tool jobs side by side.
 
 | Stage | Runs | Measured | Plan |
 |---|---|---|---|
-| install (`make .venv/installed`: virtual environment, pip) | | 33 s wall | |
-| build (GDS and LVS netlists) | 15 cells | 36 s wall, 50 s CPU for 13 cells on commit ea57e8e (`make build` alone) | 6 min with the unit tests |
-| unit tests | 919 tests, among them ngspice runs of 5 to 40 s each | 387 s | |
-| signoff lock | 3 files | 0 s | |
-| signoff drc | 15 cells | 90 s | 5 min for all cells |
-| signoff lvs | 15 cells | 43 s | |
-| signoff pex | 15 cells, the array, both rows, the core and the AMUX with resistance, the block with capacitance | 133 s | |
+| install (`make .venv/installed`: virtual environment, pip) | | 34 s wall | |
+| build (GDS and LVS netlists) | 17 cells | 36 s wall, 50 s CPU for 13 cells on commit ea57e8e (`make build` alone) | 6 min with the unit tests |
+| unit tests | 1008 tests, among them ngspice runs of 5 to 40 s each | 318 s | |
+| signoff drc | 16 cells | 44 s | 5 min for all cells |
+| signoff lvs | 16 cells | 15 s | |
+| signoff pex | 16 cells, the array, both rows, the core and the AMUX with resistance, the block with capacitance | 76 s | |
 | unit, switch and bias benches | 3 runs each (tt, ss, ff) | 0 to 1 s, 3 to 4 s and 14 to 21 s a run (commit ad0628d) | |
-| core bench | 3 runs (tt, ss, ff) on the core extracted with resistance | 110, 80 and 99 s a run (commit ad0628d) | |
+| core bench | 3 runs (tt, ss, ff) on the core extracted with resistance | about 2 min a run with the shunt (see the core's open points in the cells notes) | |
 | clock bench | 3 runs (tt, ss, ff) on the buffer and loads extracted with capacitance and the AMUX with resistance | 37, 40 and 42 s wall a run, 36, 39 and 41 s CPU | |
-| spec stage as a whole | 15 runs | 239 s | |
-| static, tone, sweep, ripple, settle benches | | not built yet (the tone deck is timed below) | 85 min |
-| faults: `guard_ring_gap` and `nwell_ring_gap` (copy, rebuild, ring check on the clean and the patched copy) | 2 | 72 s | 16 min for all faults |
-| whole `.ci/run` | | 772 s wall, 24.9 CPU minutes | |
+| static bench | 123 runs (nominal and 40 samples at tt, ss and ff) on the block extracted with capacitance only | see Static run below | 51 CPU min |
+| spec stage as a whole | 138 runs | 637 s | |
+| tone, sweep, ripple, settle benches | | not built yet (the tone deck is timed below) | 34 min |
+| faults: `guard_ring_gap` and `nwell_ring_gap` (copy, rebuild, ring check), `msb_double_width_inl` and `cascode_gate_open` (copy, rebuild, extraction, the inl row at three corners) | 4 | 167 s | 16 min for all faults |
+| whole `.ci/run` | | 1200 s wall, 99.5 CPU minutes | |
 
 The clock bench's times are of its three decks as signoff wrote them, run alone with `/usr/bin/time ngspice -b run.sp` in a copy of the run folders of `signoff run signoff/kavit_dac.toml -v` on the tree of commit 20a80d4, on 2026-12-20. Each is a 40 ns transient at a 5 ps maximum step (about 8,000 time points), and about 15 s of each is loading the models.
 
-The core bench is the slowest run. Its extracted netlist holds 76802 wiring resistors (42099 of them in the array), and one `.dc` sweep of eleven states takes 80 to 110 s, of which about 15 s is loading the models. KLU and a start near each corner's bias are what keep it there. With the default solver one operating point of the array alone took 114 s instead of 30 s, and without the start the first point of the core fell back to gmin stepping, which ran for over ten minutes.
+The core bench is the slowest single run. Its extracted netlist holds 82051 wiring resistors with the decap (76802 before, 42099 of them in the array), and one `.dc` sweep of eleven states took 80 to 110 s on commit ad0628d and about 2 minutes now, of which about 15 s is loading the models. KLU, a start near each corner's bias and a 1 Tohm shunt on every node are what keep it there. With the default solver one operating point of the array alone took 114 s instead of 30 s, and without the start the first point of the core fell back to gmin stepping, which ran for over ten minutes.
 
-On two cores the unit tests and the install stay as they are (about 7 minutes), and the signoff stages, about 18 CPU minutes in this run, take about 9 minutes on two jobs, so the projection is about 16 minutes. The longest single run, the core bench at tt, sets no limit at that size.
+On two cores the install and the unit tests stay as they are (about 6 minutes), and the signoff stages, about 93 CPU minutes in this run, take about 47 minutes on two jobs, so the projection is about 53 minutes, most of it the static bench's 123 runs. The longest single runs, the core bench and the static bench's ff samples, set no limit at that size.
 
 The slowest unit tests are the ngspice checks of the sizing (`tests/test_sizing.py`, `tests/test_switch_sizing.py`, `tests/test_cascode_mirror.py`) and the crossing of the driver on its schematic (`tests/test_switch_driver.py`), each one run that loads the kit's models. The schematic runs of the four switch pairs at three corners (`tests/test_switch_pair.py`) take about 24 s together. The clock buffer's tests run its schematic at three corners (about 40 s, the listed miss `kavit:miss:clock_schematic_figures`) and the extracted load at tt.
 
@@ -174,15 +174,15 @@ The static stage is 123 runs: the nominal run and 40 samples at tt, ss and ff. A
 
 | Stage | Runs | CPU minutes, plan | CPU minutes, projected in the tone run | CPU minutes now |
 |---|---|---|---|---|
-| build, unit tests, drc, lvs and pex | | 13 | 13 | 13 |
+| build, unit tests, drc, lvs and pex | | 13 | 15 | 15 |
 | static | 123 | 51 | 29 to 164 | 41 to 66 |
 | tone | 43 | 43 | 51 | 51 |
 | sweep | 3 runs of 3 tones | 8 | 19 | 19 |
 | ripple | 3 | 12 | 16 | 16 |
 | settle | 3 | 2 | 1 | 1 |
 | faults | 4 copies, 6 static and 6 tone runs | 20 | 15 to 22 | 16 to 17 |
-| total | | about 150 | 144 to 286 | 157 to 183 |
+| total | | about 150 | 146 to 288 | 159 to 185 |
 | eight cores | | 19 minutes | 18 to 36 minutes | 20 to 23 minutes |
-| two cores | | 75 minutes | 72 to 143 minutes | 79 to 92 minutes |
+| two cores | | 75 minutes | 73 to 144 minutes | 80 to 93 minutes |
 
-The static stage now sits between 10 under and 15 over the plan's 51 CPU minutes, the excess all in the ff runs. On two cores it takes 21 to 33 minutes. The whole CI stays under the 30 minutes we plan for on eight cores and under the 120 after which a landing is refused on two, but passes the plan's 75 minutes on two cores by 4 to 17. The tone, sweep and ripple stages still carry the projections of the tone run. The next cut is the ff corner: its 5881 iterations are 1.7 times those of tt, much of it in about 17 points of the sweep that fall back to gmin stepping, which neither the solver's tolerances nor gmin moved. The device count is the other lever, as in the tone run.
+The static stage now sits between 10 under and 15 over the plan's 51 CPU minutes, the excess all in the ff runs. On two cores it takes 21 to 33 minutes. The whole CI stays under the 30 minutes we plan for on eight cores and under the 120 after which a landing is refused on two, but passes the plan's 75 minutes on two cores by 5 to 18. The tone, sweep and ripple stages still carry the projections of the tone run. The next cut is the ff corner: its 5881 iterations are 1.7 times those of tt, much of it in about 17 points of the sweep that fall back to gmin stepping, which neither the solver's tolerances nor gmin moved. The device count is the other lever, as in the tone run.

@@ -557,7 +557,7 @@ The figures without the decap are those of the static bench on the layout of the
 ### Open points
 
 - The solver needs a start near the bias of each corner (`.nodeset` in the deck) for the sweep's first point. Without it the run falls back to gmin stepping, which took over ten minutes.
-- With the decap on VBC, the sweep fell back to gmin stepping four times at tt and five at ff, and a run took 19 and 28 minutes, although the same deck with the decap's devices taken out of the netlist fell back as well, so the cause was not found. The deck now carries a 1 Tohm shunt on every node (`.options rshunt=1e12`), with which `signoff sim signoff/kavit_dac.toml core --corner C --samples 0` took 123 s at tt and 127 s at ff (with the core's extraction), on the working tree that became commit COMMIT, on 2026-12-20. The figures moved by 0.00004 LSB at most: weight error 0.00150 and 0.00185 LSB, step error 0.00130 and 0.00165 LSB, gain match -0.000245 and -0.000269 % at tt and ff.
+- With the decap on VBC, the sweep fell back to gmin stepping four times at tt and five at ff, and a run took 19 and 28 minutes, although the same deck with the decap's devices taken out of the netlist fell back as well, so the cause was not found. The deck now carries a 1 Tohm shunt on every node (`.options rshunt=1e12`), with which `signoff sim signoff/kavit_dac.toml core --corner C --samples 0` took 123 s at tt and 127 s at ff (with the core's extraction), on the working tree that became commit a698bc0, on 2026-12-20. The figures moved by 0.00004 LSB at most: weight error 0.00150 and 0.00185 LSB, step error 0.00130 and 0.00165 LSB, gain match -0.000245 and -0.000269 % at tt and ff.
 - The mirror sits on A's side and the decap on B's, so the core is not symmetric in those bands. The decap couples to B's row and channel, not to A's.
 - The ties between the core's ring and the array's ring are met1 of the ring's width. The ground of the block must reach the array's met3 spines directly.
 
@@ -954,7 +954,7 @@ The other settings are KLU, a 10 Gohm shunt on every node (`rshunt`), reltol 1e-
 
 ### Figures
 
-The rows run in `signoff run signoff/kavit_dac.toml -v`, in a copy of the working tree that became commit COMMIT (the block with the decap on VBC), on 2026-12-20. Mismatch columns give the worst of the 40 samples and the sample.
+The rows run in `signoff run signoff/kavit_dac.toml -v`, in a copy of the working tree that became commit a698bc0 (the block with the decap on VBC), on 2026-12-20. Mismatch columns give the worst of the 40 samples and the sample.
 
 | Figure | Row and limit | tt | ss | ff |
 |---|---|---|---|---|
