@@ -41,9 +41,9 @@ def check_source(text, source):
                                f"{match.group(0)}")
 
 
-def netlist(schematic, output):
+def written_by_xschem(schematic, settings):
+    """The text of xschem's netlist of a schematic, run with the given Tcl settings."""
     schematic = Path(schematic).resolve()
-    output = Path(output)
     xschem = shutil.which("xschem")
     if not xschem:
         raise NetlistError("xschem is not on PATH")
@@ -56,34 +56,7 @@ def netlist(schematic, output):
 
     with tempfile.TemporaryDirectory() as folder:
         command = [xschem, "-n", "-s", "-q", "-x", "--rcfile", str(RCFILE), "-o", folder,
-                   "--tcl", SETTINGS, str(schematic)]
-        run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        if run.returncode != 0:
-            raise NetlistError(f"xschem exited with {run.returncode}:\n{run.stdout}{run.stderr}")
-        written = Path(folder) / f"{schematic.stem}.spice"
-        if not written.is_file() or not written.stat().st_size:
-            raise NetlistError(f"xschem wrote no netlist for {schematic}:\n{run.stdout}{run.stderr}")
-        text = written.read_text()
-    check(text, schematic.name)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(text)
-    return output
-
-
-def testbench(schematic):
-    """xschem's netlist of a testbench: the top as plain deck lines, the cells below it as subcircuits."""
-    schematic = Path(schematic).resolve()
-    xschem = shutil.which("xschem")
-    if not xschem:
-        raise NetlistError("xschem is not on PATH")
-    if not schematic.is_file():
-        raise NetlistError(f"no schematic {schematic}")
-    check_source(schematic.read_text(), schematic.name)
-    (Path.home() / ".xschem").mkdir(exist_ok=True)
-
-    with tempfile.TemporaryDirectory() as folder:
-        command = [xschem, "-n", "-s", "-q", "-x", "--rcfile", str(RCFILE), "-o", folder,
-                   "--tcl", "set undo_type memory; set top_subckt 0; set lvs_netlist 0", str(schematic)]
+                   "--tcl", settings, str(schematic)]
         run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         if run.returncode != 0:
             raise NetlistError(f"xschem exited with {run.returncode}:\n{run.stdout}{run.stderr}")
@@ -93,6 +66,19 @@ def testbench(schematic):
         text = written.read_text()
     check(text, schematic.name)
     return text
+
+
+def netlist(schematic, output):
+    text = written_by_xschem(schematic, SETTINGS)
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(text)
+    return output
+
+
+def testbench(schematic):
+    """xschem's netlist of a testbench: the top as plain deck lines, the cells below it as subcircuits."""
+    return written_by_xschem(schematic, "set undo_type memory; set top_subckt 0; set lvs_netlist 0")
 
 
 def main(argv=None):

@@ -1,6 +1,6 @@
 # CI budget
 
-CI must end within 60 minutes, and we plan for 30 on eight cores with the two-core projection under 120. Each stage's time below was measured on a clean clone in a folder made by `mktemp -d`, with an empty HOME, by `bash .ci/run` with CI=true on commit a698bc0, on 2026-12-20, on an eight-core machine of this kind with nothing else of ours running. The folder has no `../shared`, so signoff's lock check read N/A there; `signoff lock` passes in the project's own checkout. The unit tests run in one process and every ngspice run is single-threaded. Signoff runs its tool jobs side by side.
+CI must end within 60 minutes, and we plan for 30 on eight cores with the two-core projection under 120. Each stage's time below was measured on a clean clone in a folder made by `mktemp -d`, with an empty HOME, by `bash .ci/run` with CI=true on commit a698bc0, on 2026-12-20, on an eight-core machine of this kind with nothing else of ours running. The folder has no copy of the locked specification beside it, so signoff's lock check read N/A there; `signoff lock` passes in the project's own checkout. The unit tests run in one process and every ngspice run is single-threaded. Signoff runs its tool jobs side by side.
 
 | Stage | Runs | Measured | Plan |
 |---|---|---|---|
