@@ -126,3 +126,13 @@ MET3_AREA = 0.24  # m3.6
 
 # CASCODE MIRROR
 NPC_SPACE = 0.27  # npc.2
+
+# PRECISION RESISTOR, um
+POLYRES = (66, 13)
+RPM = (86, 20)
+SLOT_LENGTH = 2.0                       # licon.1c
+RESISTOR_SPACE = 0.48                   # poly.9
+RPM_ENCLOSURE = 0.2                     # rpm.3
+PSDM_RESISTOR_ENCLOSURE = 0.11          # rpm.4
+NPC_RESISTOR_ENCLOSURE = 0.095          # rpm.5
+WIDE_MET1_SPACE = 0.28                  # m1.3b, beside met1 wider than 3 um

@@ -49,7 +49,7 @@ def drawn(gds):
     layout, top = read_back(gds)
     layers = {layer: region(layout, top, layer) for layer in (pdk.POLY, pdk.LI, pdk.MET1)}
     cuts = [(region(layout, top, pdk.LICON), pdk.POLY, pdk.LI), (region(layout, top, pdk.MCON), pdk.LI, pdk.MET1)]
-    bodies = sorted(region(layout, top, load.POLYRES).each(), key=lambda polygon: polygon.bbox().left)
+    bodies = sorted(region(layout, top, pdk.POLYRES).each(), key=lambda polygon: polygon.bbox().left)
     return layout, top, layers, cuts, [polygon.bbox() for polygon in bodies]
 
 

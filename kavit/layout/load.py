@@ -10,16 +10,6 @@ PORTS = ("OUTP", "OUTN", "DUMPP", "DUMPN", "AVDD", "VSS")
 SIZES = device.SIZES
 KEYS = ("load_w", "load_l", "load_bodies")
 
-# PRECISION RESISTOR RULES, um
-POLYRES = (66, 13)
-RPM = (86, 20)
-SLOT_LENGTH = 2.0                       # licon.1c
-RESISTOR_SPACE = 0.48                   # poly.9
-RPM_ENCLOSURE = 0.2                     # rpm.3
-PSDM_RESISTOR_ENCLOSURE = 0.11          # rpm.4
-NPC_RESISTOR_ENCLOSURE = 0.095          # rpm.5
-WIDE_MET1_SPACE = 0.28                  # m1.3b, beside met1 wider than 3 um
-
 # Left to right between the dummies. The two bodies of each load sit at mirrored places, so every
 # load's centroid is the middle of the row and a linear gradient along it moves all four alike.
 ORDER = ("DUMPP", "OUTP", "OUTN", "DUMPN", "DUMPN", "OUTN", "OUTP", "DUMPP")
@@ -59,17 +49,17 @@ class Body:
         count = sizing.slots(width * pdk.DBU)
         span = count * slot + (count - 1) * space
         self.slots = [snap_down((width - span) // 2) + index * (slot + space) for index in range(count)]
-        self.head = D(SLOT_LENGTH) + D(pdk.POLY_LICON_END_ENCLOSURE)
+        self.head = D(pdk.SLOT_LENGTH) + D(pdk.POLY_LICON_END_ENCLOSURE)
         self.poly = db.Box(0, -self.head, width, length + self.head)
 
     def heads(self):
         """The slot spans (y0, y1) at the bottom and the top."""
-        return {"bottom": (-D(SLOT_LENGTH), 0), "top": (self.length, self.length + D(SLOT_LENGTH))}
+        return {"bottom": (-D(pdk.SLOT_LENGTH), 0), "top": (self.length, self.length + D(pdk.SLOT_LENGTH))}
 
     def draw(self, shapes, dx):
         """Draw at x = dx; returns the met1 pad of each head."""
         shapes.add(pdk.POLY, *edges(self.poly.moved(dx, 0)))
-        shapes.add(POLYRES, dx, 0, dx + self.width, self.length)
+        shapes.add(pdk.POLYRES, dx, 0, dx + self.width, self.length)
         slot, enclosure = D(sizing.SLOT_WIDTH), D(pdk.LI_LICON_ENCLOSURE)
         mcon, end = D(pdk.MCON_SIZE), D(pdk.MET1_MCON_END_ENCLOSURE)
         pads = {}
@@ -97,16 +87,16 @@ def draw(layout, sizes=None):
     sizes = sizes or read_sizes()
     width, length = check_sizes(sizes)
     body = Body(width, length)
-    pitch = width + D(RESISTOR_SPACE)
+    pitch = width + D(pdk.RESISTOR_SPACE)
     nets = (DUMMY, *ORDER, DUMMY)
     shapes = Shapes()
 
     # BODIES
     pads = [body.draw(shapes, index * pitch) for index in range(len(nets))]
     poly = db.Box(0, body.poly.bottom, (len(nets) - 1) * pitch + width, body.poly.top)
-    shapes.add(RPM, *edges(poly.enlarged(D(RPM_ENCLOSURE), D(RPM_ENCLOSURE))))
-    shapes.add(pdk.PSDM, *edges(poly.enlarged(D(PSDM_RESISTOR_ENCLOSURE), D(PSDM_RESISTOR_ENCLOSURE))))
-    shapes.add(pdk.NPC, *edges(poly.enlarged(D(NPC_RESISTOR_ENCLOSURE), D(NPC_RESISTOR_ENCLOSURE))))
+    shapes.add(pdk.RPM, *edges(poly.enlarged(D(pdk.RPM_ENCLOSURE), D(pdk.RPM_ENCLOSURE))))
+    shapes.add(pdk.PSDM, *edges(poly.enlarged(D(pdk.PSDM_RESISTOR_ENCLOSURE), D(pdk.PSDM_RESISTOR_ENCLOSURE))))
+    shapes.add(pdk.NPC, *edges(poly.enlarged(D(pdk.NPC_RESISTOR_ENCLOSURE), D(pdk.NPC_RESISTOR_ENCLOSURE))))
 
     # AVDD over every top head; the dummies' bottom heads come up over their own bodies
     tops = [pad["top"] for pad in pads]
@@ -133,13 +123,13 @@ def draw(layout, sizes=None):
             pad = pads[index]["bottom"]
             shapes.add(pdk.MET1, pad.left, bar.top - 1, pad.right, pad.bottom + 1)
         shapes.label(pdk.MET1_LABEL, net, middle, (bar.bottom + bar.top) // 2)
-        top = bar.bottom - D(WIDE_MET1_SPACE)
+        top = bar.bottom - D(pdk.WIDE_MET1_SPACE)
 
     # P+ RING to VSS, clear of every layer drawn
     inner = db.Box()
-    for layer in (pdk.POLY, RPM, pdk.PSDM, pdk.NPC, pdk.LI, pdk.MET1):
+    for layer in (pdk.POLY, pdk.RPM, pdk.PSDM, pdk.NPC, pdk.LI, pdk.MET1):
         inner += shapes.regions[layer].bbox()
-    inner = inner + poly.enlarged(D(RESISTOR_SPACE), D(RESISTOR_SPACE))
+    inner = inner + poly.enlarged(D(pdk.RESISTOR_SPACE), D(pdk.RESISTOR_SPACE))
     inner = db.Box(snap_down(inner.left), snap_down(inner.bottom), snap_up(inner.right), snap_up(inner.top))
     ring = guard_ring.ring(shapes, inner, "ptap", "VSS")
     outline = ring.outer

@@ -8,6 +8,21 @@ class RecordError(ValueError):
     pass
 
 
+def record_lines(path):
+    """The whitespace-split fields of every non-blank line of a record; a missing, unreadable or empty one fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"no record {path}")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise RecordError(f"unreadable record {path}: {error}") from error
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise RecordError(f"empty record {path}")
+    return lines
+
+
 def report(argv, name, record, compute):
     """Command line of a post script: compute(path) gives (figures, remarks); exit 0 only once every figure is printed."""
     argv = sys.argv[1:] if argv is None else argv

@@ -1,8 +1,7 @@
 import math
 import sys
-from pathlib import Path
 
-from kavit.measure import RecordError, report
+from kavit.measure import RecordError, record_lines, report
 
 RECORD = "core_lines.txt"
 COLUMNS = ("sink_a_p", "sink_a_n", "sink_b_p", "sink_b_n")  # sunk current in A, after the state
@@ -17,16 +16,7 @@ UNARY = tuple(index for index, weight in enumerate(WEIGHTS) if weight == 8)
 
 def read_record(path):
     """The (A P, A N, B P, B N) sunk currents of every state, in A, state 0 first."""
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"no record {path}")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise RecordError(f"unreadable record {path}: {error}") from error
-    rows = [line.split() for line in text.splitlines() if line.strip()]
-    if not rows:
-        raise RecordError(f"empty record {path}")
+    rows = record_lines(path)
 
     header, rows = rows[0], rows[1:]
     if tuple(name.lower() for name in header[1:]) != COLUMNS:

@@ -2,7 +2,7 @@ import math
 import sys
 from pathlib import Path
 
-from kavit.measure import RecordError, report
+from kavit.measure import RecordError, record_lines, report
 from kavit.tone import PatternError, code_of
 
 RECORD = "static_dc.txt"
@@ -19,16 +19,7 @@ LOGIC = 0.1  # share of the high level that a data line or CK may sit off its ra
 
 def rows_of(path, columns):
     """The rows of a wrdata table below its header (or headers, for an appended one), as floats."""
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"no record {path}")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise RecordError(f"unreadable record {path}: {error}") from error
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines:
-        raise RecordError(f"empty record {path}")
+    lines = record_lines(path)
 
     rows = []
     for number, fields in enumerate(lines, start=1):
