@@ -656,7 +656,7 @@ The buffer makes the two AMUX phases from CK on DVDD. PHA follows CK and drives 
 - PHA = NAND(DB, PHB)
 - PHB = NAND(DA, PHA)
 
-A falling phase waits until the other has risen, so both AMUX switches of a line conduct through every changeover. The pass gate is sized against the split inverter so that the crossing after CK rises and the one after CK falls lag CK by the same time. The sizes, the gate bound and the figures at tt, ss and ff are in the clock buffer section of `doc/sizing.md`.
+A falling phase waits until the other has risen, so both AMUX switches of a line conduct through every changeover. The pass gate is sized against the split inverter so that, with CK's 50 ps edges, the crossing after CK rises and the one after CK falls lag CK by the same time. The sizes, the gate bound and the figures at tt, ss and ff are in the clock buffer section of `doc/sizing.md`.
 
 | Port | Net |
 |---|---|
@@ -796,6 +796,8 @@ The block places the signed-off cells as instances and joins their ports: `kavit
 | DA_T[6:0], DA_B[2:0] | D of A's drivers 8_6 to 8_0, then 4, 2 and 1 | met2, bottom edge, under each driver |
 | DB_T[6:0], DB_B[2:0] | the same for B | met2, top edge, mirror images of A's |
 | OUTP, OUTN | output loads | met3, right edge |
+
+CK runs at 125 MHz with DVDD levels and 50 % duty within 0.1 %, with edges as fast as the clock bench's 50 ps. Slower edges add a duty error of the buffer's own, which can take the image row past its limit.
 
 The subcircuit line of `xschem/kavit_dac.sch` lists the ports in this order, with the buses expanded from bit 6 (or 2) down to bit 0.
 

@@ -246,11 +246,11 @@ The length comes from ngspice on the kit's subcircuit, which holds the head and 
 | bodies in parallel | `load_bodies` | 2 |
 | one body at tt | `load_body_ohm` | 399.865 ohm |
 | load at tt | `tt_load_ohm` | 199.933 ohm (-0.034 %) |
-| load at ss (85 C) | `ss_load_ohm` | 205.261 ohm |
-| load at ff (-40 C) | `ff_load_ohm` | 195.443 ohm |
+| load at 85 C, nominal resistor | `ss_load_ohm` | 205.261 ohm |
+| load at -40 C, nominal resistor | `ff_load_ohm` | 195.443 ohm |
 | current density | `load_density_ua_um` | 87.26 uA/um |
 | current a slot contact | `load_slot_ua` | 62.5 uA |
 
 The full sizing run named under Clock buffer chose the same load and wrote these figures into `kavit/sizes.toml`.
 
-The corners differ only by temperature, because the kit's tt, ss and ff model sections all take the nominal resistor parameters. The hand calculation gives 58.767 ohm of head and 341.098 ohm of body at 27 C, 399.865 ohm a body.
+These rows take the kit's nominal resistor. The signoff ss and ff corners also take its high and low corners, which move the load further than temperature does. The hand calculation gives 58.767 ohm of head and 341.098 ohm of body at 27 C, 399.865 ohm a body.
